@@ -1,0 +1,52 @@
+* ------------------------------------------------------------------
+* ps_driver.spice   input pair driving the polyphase filter
+* ------------------------------------------------------------------
+.subckt ps_driver inp inn fp fn vb1 vtail vdd vss
+
+* ------------------------------------------------------------------
+* Input coupling
+* ------------------------------------------------------------------
+* 2 pF against 2.5 kohm passes 2.44 GHz at -0.1 dB and wakes in 5 ns
+xcinp  gp  inp  sky130_fd_pr__cap_mim_m3_1  w=31.5 l=31.5
+xcinn  gn  inn  sky130_fd_pr__cap_mim_m3_1  w=31.5 l=31.5
+xrb1p  vb1  gp  vss  sky130_fd_pr__res_high_po  w=1 l=6.5
+xrb1n  vb1  gn  vss  sky130_fd_pr__res_high_po  w=1 l=6.5
+
+* ------------------------------------------------------------------
+* Input pair
+* ------------------------------------------------------------------
+* gm/Id near 12 at 1.25 mA, 4 um fingers
+xm1    dp  gp  tail  vss  sky130_fd_pr__nfet_01v8  l=0.15 w=96 nf=24
++ ad={12*4*0.29} as={13*4*0.29} pd={2*12*(4+0.29)} ps={2*13*(4+0.29)}
+xm2    dn  gn  tail  vss  sky130_fd_pr__nfet_01v8  l=0.15 w=96 nf=24
++ ad={12*4*0.29} as={13*4*0.29} pd={2*12*(4+0.29)} ps={2*13*(4+0.29)}
+
+* 500 ohm drops 0.63 V at tt and leaves the pair saturated at 1.62 V
+xrl1p  vdd  dp  vss  sky130_fd_pr__res_high_po  w=4 l=6.1
+xrl1n  vdd  dn  vss  sky130_fd_pr__res_high_po  w=4 l=6.1
+
+* 2.5 mA, 25 units of the tail diode
+xtail  tail  vtail  vss  vss  sky130_fd_pr__nfet_01v8  l=0.25 w=250 nf=50
++ ad={25*5*0.29} as={26*5*0.29} pd={2*25*(5+0.29)} ps={2*26*(5+0.29)}
+
+* ------------------------------------------------------------------
+* Output coupling to the filter
+* ------------------------------------------------------------------
+xcc2p  fp  dp  sky130_fd_pr__cap_mim_m3_1  w=38.6 l=38.6
+xcc2n  fn  dn  sky130_fd_pr__cap_mim_m3_1  w=38.6 l=38.6
+xrb2p  fp  vss  vss  sky130_fd_pr__res_high_po  w=1 l=14.2
+xrb2n  fn  vss  vss  sky130_fd_pr__res_high_po  w=1 l=14.2
+
+* ------------------------------------------------------------------
+* Wire estimates
+* ------------------------------------------------------------------
+* MIM bottom plates at 3 % of the plate capacitance
+cwire_cinp  inp  vss  60f
+cwire_cinn  inn  vss  60f
+cwire_cc2p  dp   vss  90f
+cwire_cc2n  dn   vss  90f
+cwire_dp    dp   vss  20f
+cwire_dn    dn   vss  20f
+cwire_tail  tail vss  20f
+
+.ends ps_driver

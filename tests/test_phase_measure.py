@@ -1,0 +1,239 @@
+# ------------------------------------------------------------------
+# test_phase_measure.py   known answers and errors for phase_measure
+# ------------------------------------------------------------------
+
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+SCRIPT = Path(__file__).resolve().parents[1] / "benches" / "phase_measure.py"
+FC     = 2.44e9
+FM     = 10e6
+OMEGA  = 2 * np.pi * FC
+
+
+# ------------------------------------------------------------------
+# Helpers
+# ------------------------------------------------------------------
+
+def uneven_time(stop, points_per_cycle=100, seed=1):
+    rng = np.random.default_rng(seed)
+    step = 1.0 / FC / points_per_cycle
+    count = int(1.2 * stop / step)
+    time = np.concatenate([[0.0], np.cumsum(step * (0.5 + rng.random(count)))])
+    return np.append(time[time < stop], stop)
+
+
+def write_record(path, time, **columns):
+    with open(path, "w") as handle:
+        handle.write(" ".join(["time", *columns]) + "\n")
+        np.savetxt(handle, np.column_stack([time, *columns.values()]), fmt="%.12e")
+    return path
+
+
+def run(*args):
+    result = subprocess.run([sys.executable, str(SCRIPT), *map(str, args)], capture_output=True, text=True)
+    figures = {}
+    for line in result.stdout.splitlines():
+        name, value = line.split("=")
+        figures[name.strip()] = float(value)
+    return result, figures
+
+
+def measure(*args):
+    result, figures = run(*args)
+    assert result.returncode == 0, result.stderr
+    return figures
+
+
+# ------------------------------------------------------------------
+# Select
+# ------------------------------------------------------------------
+
+SELECT = ["--t0", 10e-9, "--state", 60e-9, "--window", 20e-9]
+
+
+def select_record(path, phases_deg, amplitudes):
+    time = uneven_time(260e-9)
+    state = np.clip(((time - 10e-9) // 60e-9).astype(int), 0, len(phases_deg) - 1)
+    phases = np.radians(phases_deg)[state]
+    out = np.asarray(amplitudes)[state] * np.cos(OMEGA * time + phases + 0.4)
+    emf = 0.1 * np.cos(OMEGA * time + 0.4)
+    return write_record(path, time, out=out, emf=emf)
+
+
+def test_select_quadrature_steps(tmp_path):
+    record = select_record(tmp_path / "select.txt", [0, -90, -180, -270], [0.09, 0.08, 0.07, 0.085])
+    figures = measure("select", record, *SELECT)
+
+    assert figures["step_error_deg"] < 0.01
+    assert figures["gain_db"] == pytest.approx(20 * np.log10(0.7), abs=0.01)
+    assert figures["gain_spread_db"] == pytest.approx(20 * np.log10(0.09 / 0.07), abs=0.01)
+    for k, expected in enumerate([0, -90, -180, -270]):
+        assert abs((figures[f"phase_{k}_deg"] - expected + 180) % 360 - 180) < 0.01
+
+
+@pytest.mark.parametrize("phases, error", [
+    ([0, -93, -180, -270], 3.0),
+    ([0, 90, 180, 270],    180.0),
+])
+def test_select_step_error(tmp_path, phases, error):
+    record = select_record(tmp_path / "select.txt", phases, [0.1] * 4)
+    assert measure("select", record, *SELECT)["step_error_deg"] == pytest.approx(error, abs=0.01)
+
+
+def test_select_counts_step_back_to_first_state(tmp_path):
+    record = select_record(tmp_path / "select.txt", [0, -90, -180, -270], [0.1] * 4)
+    figures = measure("select", record, *SELECT, "--states", 3)
+    assert figures["step_error_deg"] == pytest.approx(90.0, abs=0.01)
+
+
+@pytest.mark.parametrize("amplitudes", [[0.1, 0.1, 0.1, 0.05], [0.05, 0.1, 0.1, 0.1]])
+def test_select_picks_worst_gain(tmp_path, amplitudes):
+    record = select_record(tmp_path / "select.txt", [0, -90, -180, -270], amplitudes)
+    figures = measure("select", record, *SELECT)
+    assert figures["gain_db"] == pytest.approx(20 * np.log10(0.5), abs=0.01)
+    assert figures["gain_spread_db"] == pytest.approx(20 * np.log10(2.0), abs=0.01)
+
+
+# ------------------------------------------------------------------
+# Wake
+# ------------------------------------------------------------------
+
+T_EN = 20e-9
+
+
+def wake_record(path, out):
+    time = uneven_time(400e-9)
+    return write_record(path, time, out=out(time), emf=0.1 * np.cos(OMEGA * time))
+
+
+def test_wake_settles_at_known_time(tmp_path):
+    settle = 87e-9
+
+    def out(time):
+        after = np.maximum(time - T_EN, 0.0)
+        drift = np.radians(40.0) * np.exp(-after * np.log(8.0) / settle)
+        return np.where(time >= T_EN, 0.08 * np.cos(OMEGA * time - np.radians(45) + drift), 0.0)
+
+    figures = measure("wake", wake_record(tmp_path / "wake.txt", out), "--t_en", T_EN)
+    assert figures["wake_ns"] == pytest.approx(settle * 1e9, abs=1e9 / FC)
+    assert figures["final_phase_deg"] == pytest.approx(-45.0, abs=0.05)
+    assert figures["final_gain_db"] == pytest.approx(20 * np.log10(0.8), abs=0.01)
+
+
+def test_wake_dead_output_is_not_settled(tmp_path):
+    # The output holds its final phase throughout, so only its amplitude, rising from zero at EN, can unsettle it.
+    def out(time):
+        return 0.08 * np.clip((time - T_EN) / 50e-9, 0.0, 1.0) * np.cos(OMEGA * time)
+
+    figures = measure("wake", wake_record(tmp_path / "wake.txt", out), "--t_en", T_EN)
+    assert figures["wake_ns"] == pytest.approx(25.0, abs=1e9 / FC)
+
+
+# ------------------------------------------------------------------
+# Ripple
+# ------------------------------------------------------------------
+
+RIPPLE = ["--t0", 0, "--state", 250e-9, "--states", 2, "--window", 200e-9]
+
+
+def ripple_record(path, out):
+    time = uneven_time(500e-9)
+    return write_record(path, time, out=out(time), emf=0.1 * np.cos(OMEGA * time))
+
+
+def test_ripple_pure_tone(tmp_path):
+    record = ripple_record(tmp_path / "ripple.txt", lambda time: 0.1 * np.cos(OMEGA * time + 0.3))
+    assert measure("ripple", record, *RIPPLE)["sideband_dbc"] < -100
+
+
+def test_ripple_amplitude_modulation(tmp_path):
+    def out(time):
+        return 0.1 * (1 + 0.01 * np.cos(2 * np.pi * FM * time)) * np.cos(OMEGA * time)
+
+    figures = measure("ripple", ripple_record(tmp_path / "ripple.txt", out), *RIPPLE)
+    for name in ["sideband_0_dbc", "sideband_1_dbc", "sideband_dbc"]:
+        assert figures[name] == pytest.approx(-46.02, abs=0.1)
+
+
+def test_ripple_modulation_in_one_state(tmp_path):
+    def out(time):
+        ripple = np.where(time >= 275e-9, 0.01 * np.cos(2 * np.pi * FM * time), 0.0)
+        return 0.1 * (1 + ripple) * np.cos(OMEGA * time)
+
+    figures = measure("ripple", ripple_record(tmp_path / "ripple.txt", out), *RIPPLE)
+    assert figures["sideband_0_dbc"] < -100
+    assert figures["sideband_dbc"] == pytest.approx(-46.02, abs=0.1)
+
+
+@pytest.mark.parametrize("state", [0, 1])
+@pytest.mark.parametrize("side", [-1, 1])
+def test_ripple_picks_worst_state_and_side(tmp_path, state, side):
+    def out(time):
+        chosen = (time < 275e-9) if state == 0 else (time >= 275e-9)
+        loud = np.where(chosen, 0.01, 0.0) * np.cos((OMEGA + side * 2 * np.pi * FM) * time)
+        quiet = 0.001 * np.cos((OMEGA - side * 2 * np.pi * FM) * time)
+        return np.cos(OMEGA * time) + loud + quiet
+
+    figures = measure("ripple", ripple_record(tmp_path / "ripple.txt", out), *RIPPLE)
+    assert figures["sideband_dbc"] == pytest.approx(-40.0, abs=0.1)
+    assert figures[f"sideband_{state}_dbc"] == pytest.approx(-40.0, abs=0.1)
+    assert figures[f"sideband_{1 - state}_dbc"] == pytest.approx(-60.0, abs=0.1)
+
+
+# ------------------------------------------------------------------
+# Errors
+# ------------------------------------------------------------------
+
+def damage_header(lines):
+    lines[0] = "time out"
+
+
+def damage_text(lines):
+    lines[20] = lines[20].split()[0] + " abc 0.1"
+
+
+def damage_fields(lines):
+    lines[20] = " ".join(lines[20].split()[:2])
+
+
+def damage_time(lines):
+    lines[20], lines[21] = lines[21], lines[20]
+
+
+def damage_nan(lines):
+    lines[20] = lines[20].split()[0] + " nan 0.1"
+
+
+@pytest.mark.parametrize("damage", [damage_header, damage_text, damage_fields, damage_time, damage_nan])
+def test_damaged_record_fails(tmp_path, damage):
+    record = select_record(tmp_path / "select.txt", [0, -90, -180, -270], [0.1] * 4)
+    lines = record.read_text().splitlines()
+    damage(lines)
+    record.write_text("\n".join(lines) + "\n")
+    check_failure("select", record, *SELECT)
+
+
+def test_missing_file_fails(tmp_path):
+    check_failure("select", tmp_path / "missing.txt", *SELECT)
+
+
+@pytest.mark.parametrize("command, options", [
+    ("select", [*SELECT, "--states", 5]),
+    ("wake",   ["--t_en", 0]),
+    ("ripple", ["--t0", 0, "--state", 60e-9, "--states", 1, "--window", 50e-9]),
+])
+def test_bad_request_fails(tmp_path, command, options):
+    record = select_record(tmp_path / "select.txt", [0, -90, -180, -270], [0.1] * 4)
+    check_failure(command, record, *options)
+
+
+def check_failure(*args):
+    result, _ = run(*args)
+    assert result.returncode != 0
+    assert result.stdout == ""
+    assert len(result.stderr.strip().splitlines()) == 1
