@@ -56,9 +56,9 @@ xgtail vtail  enb  vss  vss  sky130_fd_pr__nfet_01v8  l=0.15 w=1 nf=1
 * 150 uA each charges the coupling capacitors within the wake budget
 xpvb1  vb1  pgate  vdd  vdd  sky130_fd_pr__pfet_01v8  l=0.5 w=36 nf=9
 + ad={5*4*0.29} as={5*4*0.29} pd={2*5*(4+0.29)} ps={2*5*(4+0.29)}
-* driver pair density, 1.25 mA in 96 um
-xdvb1  vb1  vb1  svb1  vss  sky130_fd_pr__nfet_01v8  l=0.15 w=11.5 nf=3
-+ ad={1*3.83*0.29} as={2*3.83*0.29} pd={2*1*(3.83+0.29)} ps={2*2*(3.83+0.29)}
+* driver pair density, 1.5 mA in 120 um
+xdvb1  vb1  vb1  svb1  vss  sky130_fd_pr__nfet_01v8  l=0.15 w=12 nf=3
++ ad={1*4*0.29} as={2*4*0.29} pd={2*1*(4+0.29)} ps={2*2*(4+0.29)}
 xrvb1  svb1  vss  vss  sky130_fd_pr__res_high_po  w=1 l=5
 xgvb1  vb1  enb  vss  vss  sky130_fd_pr__nfet_01v8  l=0.15 w=1 nf=1
 + ad={1*0.29} as={1*0.29} pd={2*(1+0.29)} ps={2*(1+0.29)}

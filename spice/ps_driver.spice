@@ -15,19 +15,21 @@ xrb1n  vb1  gn  vss  sky130_fd_pr__res_high_po  w=1 l=6.5
 * ------------------------------------------------------------------
 * Input pair
 * ------------------------------------------------------------------
-* gm/Id near 12 at 1.25 mA, 4 um fingers
-xm1    dp  gp  tail  vss  sky130_fd_pr__nfet_01v8  l=0.15 w=96 nf=24
-+ ad={12*4*0.29} as={13*4*0.29} pd={2*12*(4+0.29)} ps={2*13*(4+0.29)}
-xm2    dn  gn  tail  vss  sky130_fd_pr__nfet_01v8  l=0.15 w=96 nf=24
-+ ad={12*4*0.29} as={13*4*0.29} pd={2*12*(4+0.29)} ps={2*13*(4+0.29)}
+* gm/Id near 12 at 1.5 mA, 4 um fingers
+xm1    dp  gp  tail  vss  sky130_fd_pr__nfet_01v8  l=0.15 w=120 nf=30
++ ad={15*4*0.29} as={16*4*0.29} pd={2*15*(4+0.29)} ps={2*16*(4+0.29)}
+xm2    dn  gn  tail  vss  sky130_fd_pr__nfet_01v8  l=0.15 w=120 nf=30
++ ad={15*4*0.29} as={16*4*0.29} pd={2*15*(4+0.29)} ps={2*16*(4+0.29)}
 
-* 500 ohm drops 0.63 V at tt and leaves the pair saturated at 1.62 V
-xrl1p  vdd  dp  vss  sky130_fd_pr__res_high_po  w=4 l=6.1
-xrl1n  vdd  dn  vss  sky130_fd_pr__res_high_po  w=4 l=6.1
+* 500 ohm drops 0.75 V at tt; the drain may sit below the gate by less
+* than Vth, so the pair stays saturated at ss_hot with high resistors
+xrl1p  vdd  dp  vss  sky130_fd_pr__res_high_po  w=4 l=4.97
+xrl1n  vdd  dn  vss  sky130_fd_pr__res_high_po  w=4 l=4.97
 
-* 2.5 mA, 25 units of the tail diode
-xtail  tail  vtail  vss  vss  sky130_fd_pr__nfet_01v8  l=0.25 w=250 nf=50
-+ ad={25*5*0.29} as={26*5*0.29} pd={2*25*(5+0.29)} ps={2*26*(5+0.29)}
+* 3 mA, 30 units of the tail diode; the filter loads this pair hardest,
+* so its current buys more gain than the output pair's
+xtail  tail  vtail  vss  vss  sky130_fd_pr__nfet_01v8  l=0.25 w=300 nf=60
++ ad={30*5*0.29} as={31*5*0.29} pd={2*30*(5+0.29)} ps={2*31*(5+0.29)}
 
 * ------------------------------------------------------------------
 * Output coupling to the filter

@@ -21,7 +21,7 @@ xm1    dp  gp  tail  vss  sky130_fd_pr__nfet_01v8  l=0.15 w=72 nf=18
 xm2    dn  gn  tail  vss  sky130_fd_pr__nfet_01v8  l=0.15 w=72 nf=18
 + ad={9*4*0.29} as={10*4*0.29} pd={2*9*(4+0.29)} ps={2*10*(4+0.29)}
 
-* 470 ohm drops 0.7 V at tt
+* 560 ohm drops 0.8 V at tt, the drain below the gate as in the driver
 xrl3p  vdd  dp  vss  sky130_fd_pr__res_high_po  w=4 l=5.7
 xrl3n  vdd  dn  vss  sky130_fd_pr__res_high_po  w=4 l=5.7
 
