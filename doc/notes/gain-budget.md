@@ -2,19 +2,20 @@
 
 The plan budgets at least 0 dB small-signal gain at tt and at least -2.5 dB
 at every corner. The first cut gives, in the signoff run of this issue
-(schematic with wire estimates):
+(schematic with wire estimates, driver tail at 3 mA):
 
 | Corner  | ac.gain_ss_db | select.gain_db |
 |---------|---------------|----------------|
-| tt      | -4.1          | -4.5           |
-| ss_cold | -3.7          | -4.2           |
-| ss_hot  | -5.4          | -5.8           |
-| ff_hot  | -5.0          | -5.4           |
+| tt      | -3.3          | -3.7           |
+| ss_cold | -2.9          | -3.3           |
+| ss_hot  | -4.6          | -4.9           |
+| ff_hot  | -4.3          | -4.6           |
 
-The row limit of -6 dB is met on the schematic, but only by 0.2 dB at
-ss_hot, and the extracted core and the crossings are still to come.
+The row limit of -6 dB is met on the schematic with 1.1 dB to spare at
+ss_hot, but the extracted core and the crossings are still to come.
 
-Stage gains at tt (AC, state 00, against the source EMF):
+Stage gains at tt with the driver tail at 2.5 mA (AC, state 00, against the
+source EMF):
 
 | Stage                         | dB    | Plan |
 |-------------------------------|-------|------|
@@ -48,5 +49,19 @@ Attempts, each an AC run at tt in plain ngspice before the bias rework
 | same, RL1 600 and RL3 560 ohm                  | -4.1      |
 | same, output pair 60 um                        | -4.0      |
 
+Two more, in signoff's ngspice mode after the bias rework, from -4.1 dB:
+
+| Change                                         | Total, dB |
+|------------------------------------------------|-----------|
+| output tail 3.6 mA, pair 88 um, RL3 467 ohm    | -3.8      |
+| driver tail 3 mA, pair 120 um, RL1 500 ohm     | -3.3      |
+| driver tail 3.5 mA, pair 136 um, RL1 429 ohm   | -2.7      |
+
+The driver's current buys the most, because the filter, not RL1, sets its
+load. The driver now runs at 3 mA, which takes the power at tt from 10.1 to
+11.0 mW against the 12 mW row and the plan's 10.6 mW. 3.5 mA would leave
+only 0.2 mW of margin.
+
 More gain needs more gm at the same load, so more current, which the 12 mW
-row limits (10.1 mW at tt now). This stays open for the next issue.
+row limits. The small-signal budget stays unmet and is listed for the next
+issue.
