@@ -1,3 +1,4 @@
+ac bench, small-signal phase and gain of the four states
 * ------------------------------------------------------------------
 * ac.sp   small-signal phase and gain of the four states
 * ------------------------------------------------------------------

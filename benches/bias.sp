@@ -1,3 +1,4 @@
+bias bench, operating point of both pairs and the bias nodes
 * ------------------------------------------------------------------
 * bias.sp   operating point of both pairs and the bias nodes
 * ------------------------------------------------------------------

@@ -1,3 +1,4 @@
+ripple bench, carrier sidebands from supply ripple
 * ------------------------------------------------------------------
 * ripple.sp   carrier sidebands from supply ripple
 * ------------------------------------------------------------------

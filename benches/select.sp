@@ -1,3 +1,4 @@
+select bench, whole circuit stepping through the four states
 * ------------------------------------------------------------------
 * select.sp   whole circuit stepping through the four states
 * ------------------------------------------------------------------

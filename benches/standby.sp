@@ -1,3 +1,4 @@
+standby bench, supply current with the macro disabled
 * ------------------------------------------------------------------
 * standby.sp   supply current with the macro disabled
 * ------------------------------------------------------------------

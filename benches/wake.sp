@@ -1,3 +1,4 @@
+wake bench, phase settling after enable
 * ------------------------------------------------------------------
 * wake.sp   phase settling after enable
 * ------------------------------------------------------------------
@@ -20,6 +21,7 @@ set wr_singlescale
 set wr_vecnames
 save v(outp) v(outn) v(src_p) v(src_n) v(xdut.vb1) v(xdut.vb3) v(xdut.vtail)
 + v(xdut.xdriver.gp) v(xdut.xdriver.gn) v(xdut.xoutput.gp) v(xdut.xoutput.gn)
++ v(xdut.fp) v(xdut.fn)
 tran 5p 400n 0 10p
 
 let out = v(outp) - v(outn)
@@ -63,5 +65,13 @@ let level = 0.98*gate3_cm_final
 meas tran gate3_cm_at when gate3_cm=$&level rise=last
 let gate3_cm_settle_ns = 1e9*(gate3_cm_at - 20n)
 echo "gate3_cm_settle_ns = $&gate3_cm_settle_ns"
+
+* ------------------------------------------------------------------
+* Filter input dip at wake-up
+* ------------------------------------------------------------------
+* The driver drains fall from VDD when the tail turns on, and Cc2 carries
+* the step to the filter, which must not forward-bias the switch junctions
+let filter_cm = (v(xdut.fp) + v(xdut.fn))/2
+meas tran filter_min_v min filter_cm from=20n to=400n
 .endc
 .end

@@ -149,4 +149,100 @@ A later reading of the plan and the specification raised one case.
        missing. The wire-load estimates stay until then.
      - not built yet; listed in signoff/pending as extracted_core_rows
 
-REVIEW_OF_CHANGES
+3 Review of the changes after the first build
+===============================================
+
+The first transistor runs changed the plan in five places, listed below.
+The changed plan, with the figures of those runs, was given with the
+specification to a reviewer who had no part in the design. The reviewer
+worked by hand and with 14 small ngspice sketches of its own (ideal tails,
+no mismatch, no transient). The driver tail was raised from 2.5 to 3 mA
+after the review was given, so that change (C6) was not reviewed.
+
+The changes are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 45 50
+
+   * - Id
+     - Change
+     - Reason
+   * - C1
+     - The EN switch sits under the reference diode and the first mirror
+       (node nsrc) instead of between the IBIAS pin and the diode. With EN
+       low the pin floats up and the first mirror's source is open.
+     - A switch at the pin starved the reference to 14 uA at ss_cold.
+   * - C2
+     - VB1 and VB3 each come from a replica of its pair at the pair's
+       current density, on 2 kohm, fed with 150 uA.
+     - A plain diode did not track the pair over temperature.
+   * - C3
+     - The drains may sit below the gates while VGD stays below Vth with
+       the swing; RL1 and RL3 drop about 0.75 and 0.8 V at tt.
+     - The rule of drain at or above gate left too little drop for gain.
+   * - C4
+     - Cc2 3 pF, Cc3 and its replicas 2 pF, replica input MIM 74 fF.
+     - Gain, and the replica matched to the changed output pair.
+   * - C5
+     - The gain budget of 0 dB at tt does not hold; the row limit is met.
+     - Measured stage gains (gain note).
+   * - C6
+     - Driver tail 3 mA, pair 120 um, RL1 500 ohm; power 11.0 mW at tt.
+     - 0.85 dB more gain at every corner.
+
+The faults that the reviewer showed are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix or reason
+     - Test or run, and status
+   * - F1
+     - The gain row fails at the crossing with fast devices, low passives,
+       85 C and 1.62 V. The tails pin the pair sources near 0.28 V, so the
+       pairs lose VDS with the supply and gain falls about 1.6 dB from
+       1.98 V (sketch), to an estimated -7.0 dB for the plan as reviewed.
+       The extracted core at ss_hot was estimated at -6.3 dB.
+     - serious
+     - C6 recovered 0.85 dB. Neutralizing capacitors on the output pair
+       gave 0.2 dB, a 3.5/2.5 mA split of the tails 0.1 dB, a driver pair at
+       L 0.25 lost 0.6 dB, and 8 um switches gave 0.3 dB but break the
+       15 % Ron budget (112 ohm at ss_cold). The load on MP, excluding the
+       filter behind the switch, is 176 fF at tt against the 160 fF budget.
+     - ``signoff sim ... select --corner ff_hot --at vdd=1.62``:
+       -6.52 dB against -6 dB, open; listed in signoff/pending under the
+       crossing runs
+   * - F2
+     - The bias settles far slower than the 40 ns budget, because 150 uA
+       must charge about 8 pF on VB3. RB2 with Cc2 is about 23 ns at
+       ss_cold, over its 20 ns.
+     - minor
+     - The wake row holds (72 ns worst) because the phase depends little on
+       the gate common mode. A low-impedance VB during wake-up is left for
+       the corner work.
+     - wake bench, VB settling printed; open, listed as bias_settling
+   * - F3
+     - The bias takes 520 uA with the tail-gate branch, over its 0.4 mA
+       budget.
+     - minor
+     - Power is 11.0 mW at tt against the 12 mW row. The budget is
+       restated here rather than the VB current cut, which F2 needs.
+     - select power_mw at tt; budget restated
+
+The reviewer also checked these cases and found them to hold: with EN low
+at ff_hot the pin rises to VDD and nothing conducts from it to VSS; the
+switch under the diode drops about 11 mV, shared by diode and mirror; the
+pairs stay saturated at ss_hot (worst VDS 0.38 V against 0.14 V of
+saturation voltage); the replica matches MP in capacitance, though not in
+conductance (0.6 mS against 0.2 mS, sketch), and the step error still comes
+out near 0.1 deg because the load pattern turns with the state. The
+reviewer estimated a -0.4 V common-mode dip on the filter through Cc2 at
+wake-up; the wake bench now prints it and reads -0.14 V at tt, -0.17 V at
+ss_cold and -0.12 V at ff_hot, too little to forward-bias the switch
+junctions. Extraction, mismatch, the 200 mVpp gain, the ripple bench, the
+decoder and the other crossings were not part of that review.

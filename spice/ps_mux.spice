@@ -6,7 +6,8 @@
 * ------------------------------------------------------------------
 * Main switches, state 00
 * ------------------------------------------------------------------
-* 12 um keeps Ron near 50 ohm at ss_cold, 10 % of the last filter R
+* 12 um gives 73 ohm at ss_cold, 15 % of the last filter R; 8 um gave
+* 112 ohm there
 xs0p   mp   d0  ip   vss  sky130_fd_pr__nfet_01v8  l=0.15 w=12 nf=4
 + ad={2*3*0.29} as={3*3*0.29} pd={2*2*(3+0.29)} ps={2*3*(3+0.29)}
 xs0n   mn   d0  in   vss  sky130_fd_pr__nfet_01v8  l=0.15 w=12 nf=4

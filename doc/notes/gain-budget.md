@@ -65,3 +65,26 @@ only 0.2 mW of margin.
 More gain needs more gm at the same load, so more current, which the 12 mW
 row limits. The small-signal budget stays unmet and is listed for the next
 issue.
+
+## Crossing with fast devices, low passives, 85 C and 1.62 V
+
+The design review of the changes predicted a gain miss at this crossing.
+`signoff sim signoff/phase_shifter.toml select --corner ff_hot --at vdd=1.62`
+reads -6.52 dB against the -6 dB row. The pair sources sit on the tails at
+0.28 V, so the pairs lose drain-source voltage with the supply, and the low
+resistors lower both loads. Three attempts, each the same select run on a
+copy of this design:
+
+| Change                                              | Crossing, dB | tt, dB |
+|-----------------------------------------------------|--------------|--------|
+| this design                                         | -6.52        | -3.66  |
+| cross-coupled 25 fF MIMs neutralizing the output pair | -6.36      | -3.04 (AC) |
+| tails 3.5 and 2.5 mA, pairs 140 and 60 um           | -6.44        | -3.60  |
+| driver pair at L 0.25 um, 200 um                    | -6.93        | -4.16  |
+| mux switches 8 um instead of 12 um                  | -6.26        | -3.35  |
+
+None reaches the row. The 8 um switches break the Ron budget (112 ohm at
+ss_cold against 75 ohm), and the neutralizing capacitors add load on MP
+(311 fF against 299 fF), so neither was kept. The miss stays listed until
+the corner work, where a lower-impedance filter end or a larger share of
+the power budget for the driver are the next candidates.
