@@ -19,7 +19,7 @@ vsel1  s1  0  pwl(0 0  120n 0  120.1n {vdd})
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(outp) v(outn) v(src_p) v(src_n) v(vdd) i(vdd)
+save v(outp) v(outn) v(src_p) v(src_n) v(vdd) i(vdd) v(xdut.d0) v(xdut.d1)
 tran 5p 240n 0 10p
 
 let out = v(outp) - v(outn)
@@ -30,5 +30,19 @@ let supply_power = -v(vdd)*i(vdd)
 meas tran power_w avg supply_power from=0 to=240n
 let power_mw = 1000*power_w
 echo "power_mw = $&power_mw"
+
+* ------------------------------------------------------------------
+* Decoder edges at the first state change
+* ------------------------------------------------------------------
+let vtop = 0.9*v(vdd)
+let vbottom = 0.1*v(vdd)
+meas tran d1_start when v(xdut.d1)=vbottom rise=1
+meas tran d1_stop  when v(xdut.d1)=vtop rise=1
+meas tran d0_start when v(xdut.d0)=vtop fall=1
+meas tran d0_stop  when v(xdut.d0)=vbottom fall=1
+let decoder_rise_ps = 1e12*(d1_stop - d1_start)
+let decoder_fall_ps = 1e12*(d0_stop - d0_start)
+echo "decoder_rise_ps = $&decoder_rise_ps"
+echo "decoder_fall_ps = $&decoder_fall_ps"
 .endc
 .end

@@ -21,7 +21,7 @@ xinvn  enb  en  vss  vss  sky130_fd_pr__nfet_01v8  l=0.15 w=1 nf=1
 * the bench reference stops and the pin floats up.
 xdref  ibias  ibias  nsrc  vss  sky130_fd_pr__nfet_01v8  l=0.5 w=2 nf=1
 + ad={2*0.29} as={2*0.29} pd={2*(2+0.29)} ps={2*(2+0.29)}
-* 120 uA through 10 um leaves about 6 mV, common to diode and mirror
+* 120 uA through 10 um leaves about 10 mV, common to diode and mirror
 xsw    nsrc  en  vss  vss  sky130_fd_pr__nfet_01v8  l=0.15 w=10 nf=2
 + ad={1*5*0.29} as={2*5*0.29} pd={2*1*(5+0.29)} ps={2*2*(5+0.29)}
 
@@ -31,7 +31,7 @@ xsw    nsrc  en  vss  vss  sky130_fd_pr__nfet_01v8  l=0.15 w=10 nf=2
 * five units sink 100 uA from the PMOS diode
 xsink  pgate  ibias  nsrc  vss  sky130_fd_pr__nfet_01v8  l=0.5 w=10 nf=5
 + ad={3*2*0.29} as={3*2*0.29} pd={2*3*(2+0.29)} ps={2*3*(2+0.29)}
-* PMOS Vth is near 1 V, so 24 um keeps the diode under 1.25 V at ss_cold
+* PMOS Vth is near 1 V, so the diode is wide to keep its VSG low at 1.62 V
 xpdio  pgate  pgate  vdd  vdd  sky130_fd_pr__pfet_01v8  l=0.5 w=24 nf=6
 + ad={3*4*0.29} as={4*4*0.29} pd={2*3*(4+0.29)} ps={2*4*(4+0.29)}
 xpoff  pgate  en  vdd  vdd  sky130_fd_pr__pfet_01v8  l=0.15 w=2 nf=1
@@ -53,7 +53,7 @@ xgtail vtail  enb  vss  vss  sky130_fd_pr__nfet_01v8  l=0.15 w=1 nf=1
 * 2 kohm resistor whose 0.3 V is the tail's drain voltage. A plain diode
 * did not track: its strong-inversion VGS falls at 0 C while the pair's
 * rises, which pushed both tails into triode at ss_cold.
-* 150 uA each charges the coupling capacitors within the wake budget
+* 150 uA each; at wake-up VB3 must charge about 12 pF of coupling caps
 xpvb1  vb1  pgate  vdd  vdd  sky130_fd_pr__pfet_01v8  l=0.5 w=36 nf=9
 + ad={5*4*0.29} as={5*4*0.29} pd={2*5*(4+0.29)} ps={2*5*(4+0.29)}
 * driver pair density, 1.5 mA in 120 um

@@ -6,7 +6,7 @@
 * ------------------------------------------------------------------
 * Input coupling
 * ------------------------------------------------------------------
-* 2 pF against 2.5 kohm passes 2.44 GHz at -0.1 dB and wakes in 5 ns
+* 2 pF with 2.5 kohm, a 5 ns time constant at wake-up
 xcinp  gp  inp  sky130_fd_pr__cap_mim_m3_1  w=31.5 l=31.5
 xcinn  gn  inn  sky130_fd_pr__cap_mim_m3_1  w=31.5 l=31.5
 xrb1p  vb1  gp  vss  sky130_fd_pr__res_high_po  w=1 l=6.5
@@ -21,7 +21,7 @@ xm1    dp  gp  tail  vss  sky130_fd_pr__nfet_01v8  l=0.15 w=120 nf=30
 xm2    dn  gn  tail  vss  sky130_fd_pr__nfet_01v8  l=0.15 w=120 nf=30
 + ad={15*4*0.29} as={16*4*0.29} pd={2*15*(4+0.29)} ps={2*16*(4+0.29)}
 
-* 500 ohm drops 0.75 V at tt; the drain may sit below the gate by less
+* 500 ohm drops 0.7 V at tt; the drain may sit below the gate by less
 * than Vth, so the pair stays saturated at ss_hot with high resistors
 xrl1p  vdd  dp  vss  sky130_fd_pr__res_high_po  w=4 l=4.97
 xrl1n  vdd  dn  vss  sky130_fd_pr__res_high_po  w=4 l=4.97

@@ -54,7 +54,7 @@ xrqn   rqn  rq  qn   vss  sky130_fd_pr__nfet_01v8  l=0.15 w=12 nf=4
 * Dummy off switches
 * ------------------------------------------------------------------
 * Each replica node carries three off switches, as MP and MN do, so its
-* capacitance matches theirs within a few fF.
+* capacitance follows theirs.
 xdip1    rip  vss  vss  vss  sky130_fd_pr__nfet_01v8  l=0.15 w=12 nf=4
 + ad={2*3*0.29} as={3*3*0.29} pd={2*2*(3+0.29)} ps={2*3*(3+0.29)}
 xdip2    rip  vss  vss  vss  sky130_fd_pr__nfet_01v8  l=0.15 w=12 nf=4

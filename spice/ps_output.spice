@@ -15,7 +15,8 @@ xrb3n  vb3  gn  vss  sky130_fd_pr__res_high_po  w=1 l=14.2
 * ------------------------------------------------------------------
 * Output pair
 * ------------------------------------------------------------------
-* gm/Id near 11 at 1.5 mA, sized to hold the selected node near 160 fF
+* gm/Id near 11 at 1.5 mA; wider pairs load MP more than they gain
+* (60 to 100 um tried)
 xm1    dp  gp  tail  vss  sky130_fd_pr__nfet_01v8  l=0.15 w=72 nf=18
 + ad={9*4*0.29} as={10*4*0.29} pd={2*9*(4+0.29)} ps={2*10*(4+0.29)}
 xm2    dn  gn  tail  vss  sky130_fd_pr__nfet_01v8  l=0.15 w=72 nf=18
