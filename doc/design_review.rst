@@ -2,11 +2,12 @@
 Design review
 =============
 
-1 Review of the plan
-====================
+1 Review of the architecture
+============================
 
-The plan was reviewed before any design work, by reviewers who had only the
-specification and the plan. Their findings R1 to R10 are kept below with
+The architecture (Architecture of the 2-bit quadrature-select phase shifter,
+revision 1) was reviewed before any design work, by reviewers who had only
+the specification and the architecture, and revised to revision 2. Their findings R1 to R10 are kept below with
 the fix taken, the test or run that covers each one, and the figure that
 it gave in the first transistor build. Every figure comes from
 ``signoff run signoff/phase_shifter.toml`` on the schematic with wire-load
@@ -52,7 +53,7 @@ The serious findings are listed in the following table.
        feeds the reference from VDD through a PMOS mirror, counted in the VDD
        current.
      - standby bench at every corner
-     - 0.011 uA at ff_hot, reference included, limit 2 uA
+     - 0.012 uA at ff_hot, reference included, limit 2 uA
    * - R4
      - A replica node without the three off switches leaves up to 1.3 deg
        of systematic step error.
@@ -61,8 +62,8 @@ The serious findings are listed in the following table.
        of Cc3 and RB3, and a 74 fF MIM for the output pair's input.
      - ac bench at tt without mismatch; AC print of the capacitance on MP
        and on a connected replica node
-     - step error 0.19 deg at tt without mismatch; 299 fF on MP against
-       288 fF on the replica at tt, 292 against 275 fF at ff_hot
+     - step error 0.19 deg at tt without mismatch; 301 fF on MP against
+       290 fF on the replica at tt, 293 against 276 fF at ff_hot
    * - R5
      - Wake-up of 150 to 185 ns at ss_hot from large RB and Cin and a
        20 uA bias of VB1 and VB3.
@@ -71,7 +72,7 @@ The serious findings are listed in the following table.
      - wake bench at every corner, with VB1, VB3 and both gate common modes
        saved
      - wake 72 ns worst (ss_hot), limit 200 ns; VB3 needs 118 to 177 ns
-       to settle within 2 %, against the plan's 40 ns (listed as pending)
+       to settle within 2 %, against the architecture's 40 ns (listed as pending)
    * - R6
      - ngspice's fft uses a Hann window, which puts the carrier into the
        sideband bins (-6 dBc on a clean supply).
@@ -115,19 +116,19 @@ The other findings are listed in the following table.
      - minor
      - Poles at 1.72, 2.45 and 3.4 GHz.
      - ac bench at ss_hot and ff_hot; crossings
-     - step error 0.36 deg at ss_hot and 0.56 deg at ff_hot over 30
+     - step error 0.38 deg at ss_hot and 0.61 deg at ff_hot over 30
        samples; crossings not run yet
    * - R10
      - The step error budget added to 4.5 deg.
      - minor
      - 0.5 deg systematic, 2.5 deg mismatch, 1 deg layout.
      - phase_step_error, 30 samples at every corner
-     - 0.56 deg worst (ff_hot, sample 16)
+     - 0.61 deg worst (ff_hot, sample 16)
 
-2 Second review of the plan
-===========================
+2 Second review of the architecture
+===================================
 
-A later reading of the plan and the specification raised one case.
+A later reading of revision 2 and the specification raised one case.
 
 .. list-table::
    :header-rows: 1
@@ -150,11 +151,12 @@ A later reading of the plan and the specification raised one case.
      - not built yet; listed in signoff/pending as extracted_core_rows
 
 3 Review of the changes after the first build
-===============================================
+=============================================
 
-The first transistor runs changed the plan in five places, listed below.
-The changed plan, with the figures of those runs, was given with the
-specification to a reviewer who had no part in the design. The reviewer
+The first transistor runs changed revision 2 in six places, listed below.
+The first five, written up with the figures of those runs, were given with
+the specification and revision 2 to a reviewer who had no part in the
+design. The reviewer
 worked by hand and with 14 small ngspice sketches of its own (ideal tails,
 no mismatch, no transient). The driver tail was raised from 2.5 to 3 mA
 after the review was given, so that change (C6) was not reviewed.
@@ -206,7 +208,7 @@ The faults that the reviewer showed are listed in the following table.
      - The gain row fails at the crossing with fast devices, low passives,
        85 C and 1.62 V. The tails pin the pair sources near 0.28 V, so the
        pairs lose VDS with the supply and gain falls about 1.6 dB from
-       1.98 V (sketch), to an estimated -7.0 dB for the plan as reviewed.
+       1.98 V (sketch), to an estimated -7.0 dB for the design as reviewed.
        The extracted core at ss_hot was estimated at -6.3 dB.
      - serious
      - C6 recovered 0.85 dB. Neutralizing capacitors on the output pair

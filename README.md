@@ -19,12 +19,12 @@ The following table gives every row of the specification with its worst figure f
 
 | Row | Limit | Worst | Corner | Bench | Status |
 |---|---|---|---|---|---|
-| Phase step error, 2.3 to 2.6 GHz, with mismatch | at most 5 deg | 0.56 deg | ff_hot, sample 16 | ac | met, schematic |
+| Phase step error, 2.3 to 2.6 GHz, with mismatch | at most 5 deg | 0.61 deg | ff_hot, sample 16 | ac | met, schematic |
 | Gain spread across states, 2.3 to 2.6 GHz | at most 1 dB | 0.062 dB | ff_hot | ac | met, schematic |
 | Gain at 2.44 GHz, 200 mVpp, worst state | at least -6 dB | -4.9 dB | ss_hot | select | met, schematic |
 | Wake-up to within 5 deg of final phase | at most 200 ns | 72 ns | ss_hot | wake | met, schematic |
 | Sidebands from 20 mVpp ripple at 10 MHz | at most -40 dBc | -48.7 dBc | ss_hot | ripple | met, schematic |
-| Powered-down supply current | at most 2 uA | 0.011 uA | ff_hot | standby | met, schematic |
+| Powered-down supply current | at most 2 uA | 0.012 uA | ff_hot | standby | met, schematic |
 | Power | at most 12 mW | 11.0 mW | tt | select | met, schematic |
 | Whole circuit, four states, typical | at most 5 deg | 0.13 deg | tt | select | met, schematic |
 | Whole circuit, four states, every corner | at most 5 deg | 0.32 deg | ff_hot | select | met, schematic |
@@ -39,8 +39,8 @@ The figures of the same run at each corner are given in the next table. Gain is 
 |---|---|---|---|---|---|---|
 | tt | 0.35 | -3.7 | -3.3 | 57 | -51.6 | 0.0003 |
 | ss_cold | 0.23 | -3.3 | -2.9 | 70 | -49.8 | 0.0001 |
-| ss_hot | 0.36 | -4.9 | -4.6 | 72 | -48.7 | 0.0013 |
-| ff_hot | 0.56 | -4.6 | -4.3 | 46 | -50.6 | 0.011 |
+| ss_hot | 0.38 | -4.9 | -4.6 | 72 | -48.7 | 0.0013 |
+| ff_hot | 0.61 | -4.6 | -4.3 | 46 | -50.6 | 0.012 |
 
 The macro is not signed off. `signoff run` ends in SIGNOFF OPEN, because the rows and parts in signoff/pending are not built yet (the drawn core, the Verilog-A model, the decoder's RTL and flow, and the planted faults). Only a last line of SIGNOFF PASS is signed off.
 
@@ -92,7 +92,7 @@ Two commands do all the set-up and the work on a fresh machine:
 
 `make test` runs the Python tests, then `signoff run` on every configuration in signoff/, and prints signoff/pending. It fails on SIGNOFF FAIL or ERROR. One bench at one corner runs with `make BENCH CORNER=ss_hot` (ac, select, wake, ripple, standby, bias).
 
-The whole of `.ci/run` took TOTAL_CI on 8 cores, of which `signoff run` took 2.0 minutes. One bench at tt through `signoff sim` took the following times on the same machine.
+The whole of `.ci/run` took 111 s on 8 cores in a clean clone, of which the spec check of `signoff run` took 90 s. One bench at tt through `signoff sim` took the following times on the same machine.
 
 | Bench | Analysis | Time at tt, s |
 |---|---|---|

@@ -1,7 +1,8 @@
 # Gain budget does not hold
 
-The plan budgets at least 0 dB small-signal gain at tt and at least -2.5 dB
-at every corner. The first cut gives, in the signoff run of this issue
+The architecture (Architecture of the 2-bit quadrature-select phase shifter, revision 2, section 5)
+budgets at least 0 dB small-signal gain at tt and at least -2.5 dB
+at every corner. The first cut gives, in the signoff run of the first cut
 (schematic with wire estimates, driver tail at 3 mA):
 
 | Corner  | ac.gain_ss_db | select.gain_db |
@@ -29,7 +30,7 @@ source EMF):
 | Cc4                           | -0.8  | -0.8 |
 
 The pairs need VGS near 0.8 V at gm/Id 11 to 13, so the gate common mode is
-1.0 to 1.16 V and the plan's rule of drain at or above gate left too little
+1.0 to 1.16 V and the architecture's rule (section 4) of drain at or above gate left too little
 drop. RL1 and RL3 were raised to 600 and 560 ohm with the drains allowed
 below the gates, which the saturation condition permits (bias bench). The
 filter loss is set by the load of every output (about 300 fF at 2.44 GHz
@@ -59,12 +60,11 @@ Two more, in signoff's ngspice mode after the bias rework, from -4.1 dB:
 
 The driver's current buys the most, because the filter, not RL1, sets its
 load. The driver now runs at 3 mA, which takes the power at tt from 10.1 to
-11.0 mW against the 12 mW row and the plan's 10.6 mW. 3.5 mA would leave
+11.0 mW against the 12 mW row and the architecture's 10.6 mW. 3.5 mA would leave
 only 0.2 mW of margin.
 
 More gain needs more gm at the same load, so more current, which the 12 mW
-row limits. The small-signal budget stays unmet and is listed for the next
-issue.
+row limits. The small-signal budget stays unmet and is listed in signoff/pending.
 
 ## Crossing with fast devices, low passives, 85 C and 1.62 V
 

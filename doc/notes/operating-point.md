@@ -2,7 +2,8 @@
 
 The bias bench (`make bias CORNER=...`, an operating point with EN high and
 state 00) gives the node voltages below, in volts, and the VDD current in mA.
-They replace the plan's table of section 4, which asked for the drains at or
+They replace the table in section 4 of Architecture of the 2-bit quadrature-select phase shifter
+(revision 2), which asked for the drains at or
 above the gates: here the drains sit up to 0.52 V below, and the pairs stay
 saturated because VGD stays under Vth (0.71 to 0.81 V with the source near
 0.3 V) by more than the signal swing (Vth from the design review's sketch).
