@@ -24,6 +24,7 @@ iprobe_rip  0  xdut.rip  dc 0 ac 0
 .control
 set num_threads=1
 set units=degrees
+
 * ------------------------------------------------------------------
 * Four states, one mismatch draw
 * ------------------------------------------------------------------
