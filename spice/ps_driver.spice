@@ -42,11 +42,15 @@ xrb2n  fn  vss  vss  sky130_fd_pr__res_high_po  w=1 l=14.2
 * ------------------------------------------------------------------
 * Wire estimates
 * ------------------------------------------------------------------
-* MIM bottom plates at 3 % of the plate capacitance
-cwire_cinp  inp  vss  60f
-cwire_cinn  inn  vss  60f
-cwire_cc2p  dp   vss  90f
-cwire_cc2n  dn   vss  90f
+* MIM bottom plates from the kit's met3 coefficients over substrate
+* (12.37 aF/um2, 40.99 aF/um) with 0.14 um of met3 around the plate,
+* plus 1 um met3 routes at 0.094 fF/um. Nothing is routed under a plate.
+* Cin: 31.8 um plate 17.7 fF, 40 um route to the pin 3.8 fF
+cwire_cinp  inp  vss  22f
+cwire_cinn  inn  vss  22f
+* Cc2: 38.9 um plate 25.1 fF, its route is in the drain estimate
+cwire_cc2p  dp   vss  25f
+cwire_cc2n  dn   vss  25f
 cwire_dp    dp   vss  20f
 cwire_dn    dn   vss  20f
 cwire_tail  tail vss  20f

@@ -6,9 +6,10 @@
 * ------------------------------------------------------------------
 * Input coupling
 * ------------------------------------------------------------------
-* bottom plate on the gate side keeps 30 fF off the selected node
-xcc3p  gp  mp  sky130_fd_pr__cap_mim_m3_1  w=31.5 l=31.5
-xcc3n  gn  mn  sky130_fd_pr__cap_mim_m3_1  w=31.5 l=31.5
+* top plate (first terminal) on MP, so the 18 fF bottom plate loads the
+* gate rather than the selected filter output
+xcc3p  mp  gp  sky130_fd_pr__cap_mim_m3_1  w=31.5 l=31.5
+xcc3n  mn  gn  sky130_fd_pr__cap_mim_m3_1  w=31.5 l=31.5
 xrb3p  vb3  gp  vss  sky130_fd_pr__res_high_po  w=1 l=14.2
 xrb3n  vb3  gn  vss  sky130_fd_pr__res_high_po  w=1 l=14.2
 
@@ -42,31 +43,38 @@ xcc4n  dn  outn  sky130_fd_pr__cap_mim_m3_1  w=38.6 l=38.6
 * ------------------------------------------------------------------
 * Each copies the load of MP: Cc3 in the same orientation, RB3, and
 * a MIM equal to the pair's input capacitance with its Miller part.
-xcrip  grip  rip  sky130_fd_pr__cap_mim_m3_1  w=31.5 l=31.5
-xcrin  grin  rin  sky130_fd_pr__cap_mim_m3_1  w=31.5 l=31.5
-xcrqp  grqp  rqp  sky130_fd_pr__cap_mim_m3_1  w=31.5 l=31.5
-xcrqn  grqn  rqn  sky130_fd_pr__cap_mim_m3_1  w=31.5 l=31.5
-xrrip  vb3  grip  vss  sky130_fd_pr__res_high_po  w=1 l=14.2
-xrrin  vb3  grin  vss  sky130_fd_pr__res_high_po  w=1 l=14.2
-xrrqp  vb3  grqp  vss  sky130_fd_pr__res_high_po  w=1 l=14.2
-xrrqn  vb3  grqn  vss  sky130_fd_pr__res_high_po  w=1 l=14.2
-xgrip  grip  vss  sky130_fd_pr__cap_mim_m3_1  w=5.9 l=5.9
-xgrin  grin  vss  sky130_fd_pr__cap_mim_m3_1  w=5.9 l=5.9
-xgrqp  grqp  vss  sky130_fd_pr__cap_mim_m3_1  w=5.9 l=5.9
-xgrqn  grqn  vss  sky130_fd_pr__cap_mim_m3_1  w=5.9 l=5.9
+xcrip  rip  grip  sky130_fd_pr__cap_mim_m3_1  w=31.5 l=31.5
+xcrin  rin  grin  sky130_fd_pr__cap_mim_m3_1  w=31.5 l=31.5
+xcrqp  rqp  grqp  sky130_fd_pr__cap_mim_m3_1  w=31.5 l=31.5
+xcrqn  rqn  grqn  sky130_fd_pr__cap_mim_m3_1  w=31.5 l=31.5
+* The copies of RB3 return to VSS, not VB3. On VB3 they let the
+* wake-up pump the unselected nodes to 1.2 V, and that charge landed on
+* the filter outputs at the next change of state.
+xrrip  vss  grip  vss  sky130_fd_pr__res_high_po  w=1 l=14.2
+xrrin  vss  grin  vss  sky130_fd_pr__res_high_po  w=1 l=14.2
+xrrqp  vss  grqp  vss  sky130_fd_pr__res_high_po  w=1 l=14.2
+xrrqn  vss  grqn  vss  sky130_fd_pr__res_high_po  w=1 l=14.2
+xgrip  grip  vss  sky130_fd_pr__cap_mim_m3_1  w=6.5 l=6.5
+xgrin  grin  vss  sky130_fd_pr__cap_mim_m3_1  w=6.5 l=6.5
+xgrqp  grqp  vss  sky130_fd_pr__cap_mim_m3_1  w=6.5 l=6.5
+xgrqn  grqn  vss  sky130_fd_pr__cap_mim_m3_1  w=6.5 l=6.5
 
 * ------------------------------------------------------------------
 * Wire estimates
 * ------------------------------------------------------------------
-* MIM bottom plates at 3 % of the plate capacitance
-cwire_cc3p  gp    vss  60f
-cwire_cc3n  gn    vss  60f
-cwire_crip  grip  vss  60f
-cwire_crin  grin  vss  60f
-cwire_crqp  grqp  vss  60f
-cwire_crqn  grqn  vss  60f
-cwire_cc4p  outp  vss  90f
-cwire_cc4n  outn  vss  90f
+* MIM bottom plates from the kit's met3 coefficients over substrate
+* (12.37 aF/um2, 40.99 aF/um) with 0.14 um of met3 around the plate,
+* plus 1 um met3 routes at 0.094 fF/um. Nothing is routed under a plate.
+* Cc3 and copies: 31.8 um plate 17.7 fF, 20 um route 1.9 fF
+cwire_cc3p  gp    vss  20f
+cwire_cc3n  gn    vss  20f
+cwire_crip  grip  vss  20f
+cwire_crin  grin  vss  20f
+cwire_crqp  grqp  vss  20f
+cwire_crqn  grqn  vss  20f
+* Cc4: 38.9 um plate 25.1 fF, 40 um route to the pin 3.8 fF
+cwire_cc4p  outp  vss  29f
+cwire_cc4n  outn  vss  29f
 cwire_dp    dp    vss  20f
 cwire_dn    dn    vss  20f
 cwire_tail  tail  vss  20f
