@@ -54,6 +54,7 @@ xrrip  vss  grip  vss  sky130_fd_pr__res_high_po  w=1 l=14.2
 xrrin  vss  grin  vss  sky130_fd_pr__res_high_po  w=1 l=14.2
 xrrqp  vss  grqp  vss  sky130_fd_pr__res_high_po  w=1 l=14.2
 xrrqn  vss  grqn  vss  sky130_fd_pr__res_high_po  w=1 l=14.2
+* 88 fF, the pair's input at tt with its Miller part
 xgrip  grip  vss  sky130_fd_pr__cap_mim_m3_1  w=6.5 l=6.5
 xgrin  grin  vss  sky130_fd_pr__cap_mim_m3_1  w=6.5 l=6.5
 xgrqp  grqp  vss  sky130_fd_pr__cap_mim_m3_1  w=6.5 l=6.5

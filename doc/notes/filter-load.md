@@ -5,8 +5,9 @@ switch that is on, either MP or a replica node. The filter's loss grows by
 about 1 dB for each 50 fF on an output, so this load was accounted element
 by element. The device figures come from an operating point on the deck of
 `signoff sim signoff/phase_shifter.toml ac --corner tt --samples 0`, with
-the kit's capbd, capbs and cgg of each device printed; the MIM and wire
-figures are the netlist's.
+the kit's capbd, capbs and cgg of each device printed. The output pair's
+input is taken as the replica's 88 fF MIM that matches it, and the MIM and
+wire figures are the netlist's.
 
 The load on MP at tt is listed in the following table.
 
@@ -14,11 +15,11 @@ The load on MP at tt is listed in the following table.
 |----------------------------------------------------|------|
 | switch that is on, drain junction and half channel | 11.3 |
 | three switches that are off, drain junctions       | 16.5 |
-| output pair input with Miller part, through Cc3    | 86   |
+| output pair input with Miller part, through Cc3    | 84   |
 | Cc3 bottom plate on the gate, through Cc3          | 19   |
 | wire inside the core (estimate)                    | 10   |
 | route from the core to Cc3 (estimate)              | 6.5  |
-| total                                              | 149  |
+| total                                              | 147  |
 
 Each filter output adds its three switch source junctions (6.7 fF each,
 20 fF) to that. The replica node is built to the same list, and the ac
