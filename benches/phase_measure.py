@@ -126,6 +126,16 @@ def exact_cycles(span, frequency, what):
     return cycles
 
 
+def transfer(record, args, start, cycles, what):
+    names = [args.out, args.emf]
+    grid, (out, emf) = resample(record, names, start, 1.0 / args.fc, cycles, args.points)
+    out_phasor = phasor(grid, out, args.fc)
+    emf_phasor = phasor(grid, emf, args.fc)
+    if emf_phasor == 0 or out_phasor == 0:
+        raise MeasureError(f"no carrier on '{args.out}' or '{args.emf}' in {what}")
+    return out_phasor / emf_phasor
+
+
 def check_states(args):
     if args.window > args.state * (1 + EDGE_TOLERANCE):
         raise MeasureError(f"window of {args.window:.6g} s is longer than a state of {args.state:.6g} s")
@@ -147,12 +157,7 @@ def measure_select(args):
     responses = []
     for k in range(args.states):
         stop = args.t0 + (k + 1) * args.state
-        grid, (out, emf) = resample(record, names, stop - cycles * period, period, cycles, args.points)
-        out_phasor = phasor(grid, out, args.fc)
-        emf_phasor = phasor(grid, emf, args.fc)
-        if emf_phasor == 0 or out_phasor == 0:
-            raise MeasureError(f"no carrier on '{args.out}' or '{args.emf}' in state {k}")
-        responses.append(out_phasor / emf_phasor)
+        responses.append(transfer(record, args, stop - cycles * period, cycles, f"state {k}"))
 
     # Wrap the error as well as the step: a half-turn step measured as -179.99 deg must read 90, not 270.
     phases = np.degrees(np.angle(responses))
@@ -206,6 +211,27 @@ def measure_wake(args):
     return [("wake_ns", wake),
             ("final_phase_deg", wrap(final_deg)),
             ("final_gain_db", decibels(abs(final)))]
+
+
+def measure_change(args):
+    record = read_record(args.file, [args.out, args.emf])
+    check_states(args)
+    period = 1.0 / args.fc
+    cycles = whole_cycles(args.window, args.fc, "window")
+    early_stop = args.delay + args.cycles * period
+    if early_stop > args.state * (1 + EDGE_TOLERANCE):
+        raise MeasureError(f"{args.cycles} cycles from {args.delay:.6g} s after a change "
+                           f"end beyond a state of {args.state:.6g} s")
+
+    figures = []
+    for k in range(args.states):
+        change = args.t0 + k * args.state
+        early = transfer(record, args, change + args.delay, args.cycles, f"change {k}")
+        settled = transfer(record, args, change + args.state - cycles * period, cycles, f"state {k}")
+        figures.append((f"change_{k}_error_deg", wrap(math.degrees(np.angle(early / settled)))))
+
+    figures.append(("change_error_deg", max(abs(value) for _, value in figures)))
+    return figures
 
 
 def measure_ripple(args):
@@ -279,6 +305,11 @@ def parse_arguments(argv):
     wake.add_argument("--t_en",  type=float,          required=True, help="EN time, s")
     wake.add_argument("--limit", type=positive_float, default=5.0,   help="settled phase limit, deg")
     wake.add_argument("--final", type=positive_float, default=20e-9, help="final window at the end of the record, s")
+
+    change = add_command("change", measure_change, "phase error soon after each state change")
+    add_states(change)
+    change.add_argument("--delay",  type=positive_float, default=20e-9, help="start of the early window after each change, s")
+    change.add_argument("--cycles", type=positive_int,   default=5,     help="carrier cycles in the early window")
 
     ripple = add_command("ripple", measure_ripple, "sidebands at carrier +- ripple frequency", emf=False)
     ripple.add_argument("--fm", type=positive_float, default=10e6, help="ripple frequency, Hz")

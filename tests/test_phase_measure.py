@@ -135,6 +135,78 @@ def test_wake_dead_output_is_not_settled(tmp_path):
 
 
 # ------------------------------------------------------------------
+# Change
+# ------------------------------------------------------------------
+
+CHANGE         = ["--t0", 30e-9, "--state", 100e-9, "--window", 20e-9]
+CHANGE_TAU     = 12e-9
+EARLY_WINDOW   = (20e-9, 20e-9 + 5 / FC)
+SETTLED_WINDOW = (100e-9 - np.floor(20e-9 * FC) / FC, 100e-9)
+
+
+def change_record(path, offsets_deg, stop=430e-9):
+    # State k starts at 30 + 100 k ns with a phase offset that decays from the change.
+    time = uneven_time(stop)
+    state = np.clip(((time - 30e-9) // 100e-9).astype(int), -1, len(offsets_deg) - 1)
+    after = time - 30e-9 - state * 100e-9
+    targets = np.radians([-90.0, -180.0, -270.0, 0.0])[state]
+    offsets = np.radians(offsets_deg)[state] * np.exp(-after / CHANGE_TAU)
+    phase = np.where(state >= 0, targets + offsets, 0.0)
+    out = 0.06 * np.cos(OMEGA * time + phase + 0.4)
+    emf = 0.1 * np.cos(OMEGA * time + 0.4)
+    return write_record(path, time, out=out, emf=emf)
+
+
+def mean_offset(offset_deg, window):
+    start, stop = window
+    return offset_deg * CHANGE_TAU * (np.exp(-start / CHANGE_TAU) - np.exp(-stop / CHANGE_TAU)) / (stop - start)
+
+
+def change_error(offset_deg):
+    return mean_offset(offset_deg, EARLY_WINDOW) - mean_offset(offset_deg, SETTLED_WINDOW)
+
+
+def test_change_known_error(tmp_path):
+    # 30 deg decays to 5.67 deg at 20 ns, and to a mean of 5.19 deg over the five cycles read
+    offsets = [30.0, -12.0, 6.0, 0.0]
+    figures = measure("change", change_record(tmp_path / "change.txt", offsets), *CHANGE)
+
+    for k, offset in enumerate(offsets):
+        assert figures[f"change_{k}_error_deg"] == pytest.approx(change_error(offset), abs=0.03)
+    assert figures["change_error_deg"] == pytest.approx(5.19, abs=0.03)
+
+
+@pytest.mark.parametrize("offsets", [[3.0, -20.0, 8.0, 1.0], [1.0, 8.0, -20.0, 3.0]])
+def test_change_picks_worst(tmp_path, offsets):
+    figures = measure("change", change_record(tmp_path / "change.txt", offsets), *CHANGE)
+    assert figures["change_error_deg"] == pytest.approx(abs(change_error(-20.0)), abs=0.03)
+
+
+def test_change_missing_column_fails(tmp_path):
+    time = uneven_time(430e-9)
+    record = write_record(tmp_path / "change.txt", time, out=np.cos(OMEGA * time))
+    check_failure("change", record, *CHANGE)
+
+
+def test_change_short_record_fails(tmp_path):
+    record = change_record(tmp_path / "change.txt", [1.0, 1.0, 1.0, 1.0], stop=400e-9)
+    check_failure("change", record, *CHANGE)
+
+
+def test_change_garbled_record_fails(tmp_path):
+    record = change_record(tmp_path / "change.txt", [1.0, 1.0, 1.0, 1.0])
+    lines = record.read_text().splitlines()
+    damage_text(lines)
+    record.write_text("\n".join(lines) + "\n")
+    check_failure("change", record, *CHANGE)
+
+
+def test_change_early_window_past_state_fails(tmp_path):
+    record = change_record(tmp_path / "change.txt", [1.0, 1.0, 1.0, 1.0])
+    check_failure("change", record, *CHANGE, "--delay", 99e-9)
+
+
+# ------------------------------------------------------------------
 # Ripple
 # ------------------------------------------------------------------
 
