@@ -3,7 +3,7 @@
 # ------------------------------------------------------------------
 CONFIG  = signoff/phase_shifter.toml
 CORNER ?= tt
-BENCHES = ac select wake ripple standby bias
+BENCHES = ac select wake change ripple standby bias
 PYTHON ?= python3
 
 .PHONY: select test setup signoff $(BENCHES)

@@ -73,7 +73,7 @@ Phase is taken on V(OUTP) - V(OUTN) against the source EMF, and each step is a f
 | Path | Contents |
 |---|---|
 | spice/ | one subcircuit a block: ps_bias, ps_driver, ps_ppf, ps_mux, ps_core, ps_output, ps_decode, and the top level |
-| benches/ | ngspice testbenches (ac, select, wake, ripple, standby, bias), their common source and load, and phase_measure.py |
+| benches/ | ngspice testbenches (ac, select, wake, change, ripple, standby, bias), their common source and load, and phase_measure.py |
 | tests/ | tests of phase_measure.py |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
 | doc/ | design review and design notes |
@@ -90,15 +90,16 @@ Two commands do all the set-up and the work on a fresh machine:
     make select       # the select bench at tt: four phases, gain and power
     bash .ci/run      # installs what it needs, then runs the tests: make test
 
-`make test` runs the Python tests, then `signoff run` on every configuration in signoff/, and prints signoff/pending. It fails on SIGNOFF FAIL or ERROR. One bench at one corner runs with `make BENCH CORNER=ss_hot` (ac, select, wake, ripple, standby, bias).
+`make test` runs the Python tests, then `signoff run` on every configuration in signoff/, and prints signoff/pending. It fails on SIGNOFF FAIL or ERROR. One bench at one corner runs with `make BENCH CORNER=ss_hot` (ac, select, wake, change, ripple, standby, bias).
 
-The whole of `.ci/run` took 111 s on 8 cores in a clean clone, of which the spec check of `signoff run` took 90 s. One bench at tt through `signoff sim` took the following times on the same machine.
+The whole of `.ci/run` took 111 s on 8 cores in a clean clone, of which the spec check of `signoff run` took 90 s. That time was taken before the change bench was added, and has not been measured since. One bench at tt through `signoff sim` took the following times on the same machine.
 
 | Bench | Analysis | Time at tt, s |
 |---|---|---|
 | ac | AC sweep of four states, 30 mismatch samples and the nominal run on 8 cores | 5 |
 | select | 240 ns transient | 17 |
 | wake | 400 ns transient | 27 |
+| change | 650 ns transient | 43 |
 | ripple | 1.1 us transient | 79 |
 | standby | 1 us transient | 22 |
 | bias | operating point | 1 |
