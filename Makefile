@@ -6,7 +6,18 @@ CORNER ?= tt
 BENCHES = ac select wake change ripple standby bias
 PYTHON ?= python3
 
-.PHONY: select test setup signoff $(BENCHES)
+# ------------------------------------------------------------------
+# Crossings, outside CI
+# ------------------------------------------------------------------
+CROSSING_CONFIG  = crossings/phase_shifter.toml
+CROSSING_CORNERS = ss_low_hot ff_low_hot_low_supply ff_high_cold \
+                   ss_high_cold_high_supply ff_high_hot_low_supply ss_low_cold
+CROSSING_BENCHES = change select ac bias
+CROSSING_JOBS   ?= 4
+CROSSING_RUNS    = $(foreach bench,$(CROSSING_BENCHES),\
+                     $(foreach corner,$(CROSSING_CORNERS),build/crossings/$(bench).$(corner).log))
+
+.PHONY: select test setup signoff crossings crossing-runs $(BENCHES)
 
 # ------------------------------------------------------------------
 # Main job and tests
@@ -42,3 +53,22 @@ $(filter-out select,$(BENCHES)): setup
 
 signoff: setup
 	signoff run $(CONFIG)
+
+# ------------------------------------------------------------------
+# Shortest bench of each block at every crossing
+# ------------------------------------------------------------------
+crossings: setup
+	rm -rf build/crossings
+	$(MAKE) --no-print-directory -j $(CROSSING_JOBS) crossing-runs
+	$(PYTHON) crossings/table.py --config $(CROSSING_CONFIG) --runs build/crossings --output doc/crossings.md
+
+crossing-runs: $(CROSSING_RUNS)
+
+# A missed row makes signoff exit 1, so the status is kept for the table
+# script, which fails on anything but a run that printed its figures.
+build/crossings/%.log:
+	@mkdir -p $(@D)
+	signoff sim $(CROSSING_CONFIG) $(firstword $(subst ., ,$*)) --corner $(lastword $(subst ., ,$*)) \
+	  $(if $(filter ac.%,$*),--samples 0) -j 1 --out build/crossings/$* > $@.part 2>&1; \
+	echo $$? > build/crossings/$*.status
+	@mv $@.part $@

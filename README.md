@@ -76,7 +76,8 @@ Phase is taken on V(OUTP) - V(OUTN) against the source EMF, and each step is a f
 | benches/ | ngspice testbenches (ac, select, wake, change, ripple, standby, bias), their common source and load, and phase_measure.py |
 | tests/ | tests of phase_measure.py |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
-| doc/ | design review and design notes |
+| crossings/ | the crossing configuration, kept out of CI, and the script that writes doc/crossings.md |
+| doc/ | design review, design notes and the crossing table |
 
 ## 6 Use
 
@@ -91,6 +92,8 @@ Two commands do all the set-up and the work on a fresh machine:
     bash .ci/run      # installs what it needs, then runs the tests: make test
 
 `make test` runs the Python tests, then `signoff run` on every configuration in signoff/, and prints signoff/pending. It fails on SIGNOFF FAIL or ERROR. One bench at one corner runs with `make BENCH CORNER=ss_hot` (ac, select, wake, change, ripple, standby, bias).
+
+`make crossings` runs the bias, ac (without mismatch samples), select and change benches once at each crossing of crossings/phase_shifter.toml, four at a time (`CROSSING_JOBS=2` for fewer), and writes doc/crossings.md from their printed figures. That configuration lies outside signoff/, so CI does not run it.
 
 The whole of `.ci/run` took 111 s on 8 cores in a clean clone, of which the spec check of `signoff run` took 90 s. That time was taken before the change bench was added, and has not been measured since. One bench at tt through `signoff sim` took the following times on the same machine.
 
