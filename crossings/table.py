@@ -76,6 +76,10 @@ def limit_text(row):
     return " and ".join(parts)
 
 
+def one_corner(row):
+    return len(row.get("corners", [])) == 1
+
+
 def within(row, value):
     return row.get("min", -float("inf")) <= value <= row.get("max", float("inf"))
 
@@ -126,7 +130,7 @@ def verdict(bench, figure, row_name, figures, verdicts, rows, where):
     if figure not in figures:
         raise TableError(f"{bench} at {where}: no figure {figure}")
     value = figures[figure]
-    if row_name is None or "corners" in rows[row_name]:
+    if row_name is None or one_corner(rows[row_name]):
         return value, None
     if row_name in NOMINAL_ROWS:
         return value, "met" if within(rows[row_name], value) else "missed"
@@ -206,7 +210,7 @@ def document(config_path, runs):
         "## 2 Figures",
         "",
         "The figures at each crossing are given in the following table, each with its verdict where a row "
-        "of the specification holds it.",
+        "holds it.",
         "",
         "| Crossing | " + " | ".join(heading for _, _, _, heading, _ in FIGURES) + " |",
         "|---" * (len(FIGURES) + 1) + "|",
@@ -226,15 +230,18 @@ def document(config_path, runs):
     for bench, figure, row_name, _, _ in FIGURES:
         if row_name is None:
             lines.append(f"| {bench}.{figure} | none | none |")
-        elif "corners" in rows[row_name]:
+        elif one_corner(rows[row_name]):
             lines.append(f"| {bench}.{figure} | {row_name} | {limit_text(rows[row_name])}, "
-                         f"at {', '.join(rows[row_name]['corners'])} alone |")
+                         f"at {rows[row_name]['corners'][0]} alone |")
+        elif "samples" in rows[row_name]:
+            lines.append(f"| {bench}.{figure} | {row_name} | {limit_text(rows[row_name])}, "
+                         f"over {rows[row_name]['samples']} mismatch samples |")
         else:
             lines.append(f"| {bench}.{figure} | {row_name} | {limit_text(rows[row_name])} |")
     lines += [
         "",
         "The step error of the ac bench is held to its row here without the row's mismatch samples. "
-        "A row that applies at named corners alone gives no verdict at a crossing.",
+        "A row stated at one corner alone gives no verdict at a crossing.",
         "",
         "## 4 Misses",
         "",

@@ -34,7 +34,9 @@ The serious findings are listed in the following table.
        does not hold (see the gain note); the driver tail was raised to 3 mA.
      - ac bench gain_ss_db; select bench gain_db at every corner
      - gain_ss_db -3.3 dB tt, -4.6 dB ss_hot; gain_db -3.7 dB tt,
-       -4.9 dB worst (ss_hot), limit -6 dB; crossings not run yet
+       -4.9 dB worst (ss_hot), limit -6 dB; -6.52 dB at ff, low passives,
+       85 C, 1.62 V and -6.06 dB at ff, high passives, 85 C, 1.62 V
+       (Crossing runs of the phase shifter, section 2)
    * - R2
      - Gain judged at 200 mVpp compresses by 0.5 to 0.9 dB, so a
        small-signal figure is optimistic.
@@ -117,7 +119,8 @@ The other findings are listed in the following table.
      - Poles at 1.72, 2.45 and 3.4 GHz.
      - ac bench at ss_hot and ff_hot; crossings
      - step error 0.38 deg at ss_hot and 0.61 deg at ff_hot over 30
-       samples; crossings not run yet
+       samples; 0.33 deg without mismatch at the crossings (Crossing runs
+       of the phase shifter, section 2)
    * - R10
      - The step error budget added to 4.5 deg.
      - minor
