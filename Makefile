@@ -6,7 +6,7 @@ CORNER ?= tt
 BENCHES = ac select wake ripple standby bias
 PYTHON ?= python3
 
-.PHONY: select test setup signoff $(BENCHES)
+.PHONY: select test setup signoff layout layout-png $(BENCHES)
 
 # ------------------------------------------------------------------
 # Main job and tests
@@ -14,7 +14,7 @@ PYTHON ?= python3
 select: setup
 	signoff sim $(CONFIG) select --corner $(CORNER)
 
-test: setup
+test: setup layout
 	$(PYTHON) -m pytest -q tests
 	@status=0; \
 	for config in $$(ls signoff/*.toml | grep -v '\.limits\.toml$$'); do \
@@ -30,7 +30,7 @@ test: setup
 	exit $$status
 
 setup:
-	@$(PYTHON) -c "import numpy" 2>/dev/null || $(PYTHON) -m pip install --quiet --no-cache-dir -r requirements.txt
+	@$(PYTHON) -c "import numpy, klayout.db" 2>/dev/null || $(PYTHON) -m pip install --quiet --no-cache-dir -r requirements.txt
 	@command -v ngspice >/dev/null || { echo "setup: ngspice is not on PATH"; exit 1; }
 	@command -v signoff >/dev/null || { echo "setup: signoff is not on PATH"; exit 1; }
 
@@ -42,3 +42,12 @@ $(filter-out select,$(BENCHES)): setup
 
 signoff: setup
 	signoff run $(CONFIG)
+
+# ------------------------------------------------------------------
+# Core layout and its picture
+# ------------------------------------------------------------------
+layout:
+	$(PYTHON) layout/ps_core.py build/gds/ps_core.gds
+
+layout-png: layout
+	$(PYTHON) layout/render.py build/gds/ps_core.gds doc/ps_core.png

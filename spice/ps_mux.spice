@@ -80,14 +80,4 @@ xdqn2    rqn  vss  vss  vss  sky130_fd_pr__nfet_01v8  l=0.15 w=12 nf=4
 xdqn3    rqn  vss  vss  vss  sky130_fd_pr__nfet_01v8  l=0.15 w=12 nf=4
 + ad={2*3*0.29} as={3*3*0.29} pd={2*2*(3+0.29)} ps={2*3*(3+0.29)}
 
-* ------------------------------------------------------------------
-* Wire estimates
-* ------------------------------------------------------------------
-cwire_mp   mp   vss  10f
-cwire_mn   mn   vss  10f
-cwire_rip  rip  vss  10f
-cwire_rin  rin  vss  10f
-cwire_rqp  rqp  vss  10f
-cwire_rqn  rqn  vss  10f
-
 .ends ps_mux

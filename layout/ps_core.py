@@ -1,0 +1,421 @@
+#!/usr/bin/env python3
+# ------------------------------------------------------------------
+# ps_core.py   draws the polyphase filter and switch row
+# ------------------------------------------------------------------
+import sys
+from pathlib import Path
+
+import klayout.db as db
+
+# ------------------------------------------------------------------
+# Device sizes
+# ------------------------------------------------------------------
+# Half of the 4 um x 4.9 um stage resistor; two halves in parallel keep
+# the end resistance of the whole.
+RES_W      = 2.0
+RES_L      = 4.9
+# Unit side of each stage's capacitor, two units in parallel. The
+# model's perimeter term sets the side: two units match one plate of
+# 9.45, 7.9 and 6.7 um (185, 130 and 94 fF) within 0.2 % at tt.
+CAP_SIDE   = [6.64, 5.545, 4.695]
+SWITCH_W   = 12.0
+SWITCH_NF  = 4
+
+# ------------------------------------------------------------------
+# Placement
+# ------------------------------------------------------------------
+PHASES        = ["ip", "qp", "in", "qn"]
+INPUTS        = ["fp", "vss", "fn", "vss"]
+STAGES        = ["a", "b", ""]
+COLUMNS       = [0, 1, 2, 3, 3, 2, 1, 0]
+DRAINS        = ["mp", "mn", "rip", "rqp", "rin", "rqn"]
+GATES         = ["d0", "d1", "d2", "d3", "ri", "rq"]
+REPLICAS      = ["rip", "rqp", "rin", "rqn"]
+REPLICA_GATES = ["ri", "rq", "ri", "rq"]
+
+CAP_GAP       = 1.2
+SWITCH_PITCH  = 3.5
+EDGE_GAP      = 0.6
+
+SIGNAL_WIDTH  = 0.4
+SHIELD_WIDTH  = 0.3
+TRACK_GAP     = 0.6
+RAIL_WIDTH    = 0.5
+STRIP_WIDTH   = 0.6
+PLATE_STRIP   = 0.8
+TAP_WIDTH     = 0.41
+
+# ------------------------------------------------------------------
+# Kit layers and rules
+# ------------------------------------------------------------------
+LAYERS = {
+    "diff": (65, 20), "tap": (65, 44), "poly": (66, 20), "polyres": (66, 13),
+    "licon": (66, 44), "li": (67, 20), "mcon": (67, 44), "met1": (68, 20),
+    "via": (68, 44), "met2": (69, 20), "via2": (69, 44), "met3": (70, 20),
+    "via3": (70, 44), "met4": (71, 20), "capm": (89, 44), "rpm": (86, 20),
+    "nsdm": (93, 44), "psdm": (94, 20), "npc": (95, 20),
+}
+GRID          = 0.005
+
+# poly head beyond the body: a 2 um contact slot and 0.08 um of poly
+RES_HEAD      = 2.08
+RES_SLOT      = (0.19, 2.0, 0.52)
+RES_TAP_SPACE = 0.5
+# a ptap strip between resistor columns gives every column the same
+# neighbours, so the order I+ Q+ I- Q- adds no coupling of its own
+RES_PITCH     = RES_W + 2 * RES_TAP_SPACE + TAP_WIDTH
+# capm.3 and capm.4 with margin
+CAP_BOTTOM    = 0.2
+CAP_CUT_INSET = 0.2
+# source and drain strips as in the schematic's ad and as
+SD_WIDTH      = 0.29
+GATE_L        = 0.15
+
+
+def snap(value):
+    return round(value / GRID) * GRID
+
+
+class Drawing:
+    def __init__(self, name):
+        self.layout = db.Layout()
+        self.layout.dbu = 0.001
+        self.cell = self.layout.create_cell(name)
+        self.index = {key: self.layout.layer(*pair) for key, pair in LAYERS.items()}
+        self.axis = None
+
+    def box(self, layer, x1, y1, x2, y2):
+        x1, x2 = snap(x1), snap(x2)
+        if self.axis is not None:
+            x1, x2 = 2 * self.axis - x1, 2 * self.axis - x2
+        box = db.DBox(min(x1, x2), snap(min(y1, y2)), max(x1, x2), snap(max(y1, y2)))
+        self.cell.shapes(self.index[layer]).insert(box)
+        return box
+
+    def cuts(self, layer, x1, y1, x2, y2, size, space, border=0.0):
+        """Square cuts centred in a box, at least border inside it."""
+        pitch = size + space
+        count_x = max(1, int((x2 - x1 - 2 * border - size) / pitch + 1e-6) + 1)
+        count_y = max(1, int((y2 - y1 - 2 * border - size) / pitch + 1e-6) + 1)
+        start_x = snap((x1 + x2 - (count_x - 1) * pitch - size) / 2)
+        start_y = snap((y1 + y2 - (count_y - 1) * pitch - size) / 2)
+        for i in range(count_x):
+            for j in range(count_y):
+                x, y = start_x + i * pitch, start_y + j * pitch
+                self.box(layer, x, y, x + size, y + size)
+
+    def pin(self, metal, name, x1, y1, x2, y2):
+        layer = self.layout.layer(LAYERS[metal][0], 16)
+        box = db.DBox(snap(x1), snap(y1), snap(x2), snap(y2))
+        self.cell.shapes(layer).insert(box)
+        self.cell.shapes(layer).insert(db.DText(name, box.center().x, box.center().y))
+
+    def write(self, path):
+        Path(path).parent.mkdir(parents=True, exist_ok=True)
+        self.layout.write(str(path))
+
+
+# ------------------------------------------------------------------
+# Vias between metals
+# ------------------------------------------------------------------
+def via1(d, x1, y1, x2, y2):
+    d.cuts("via", x1, y1, x2, y2, 0.15, 0.17, 0.055)
+
+
+def via2(d, x1, y1, x2, y2):
+    d.cuts("via2", x1, y1, x2, y2, 0.2, 0.2, 0.065)
+
+
+def via3(d, x1, y1, x2, y2):
+    d.cuts("via3", x1, y1, x2, y2, 0.2, 0.2, 0.09)
+
+
+# ------------------------------------------------------------------
+# res_high_po, vertical, centred on (x, y)
+# ------------------------------------------------------------------
+def resistor(d, x, y):
+    """Returns the met1 pads of the top and bottom heads."""
+    half_w, half_l = RES_W / 2, RES_L / 2
+    end = half_l + RES_HEAD
+    d.box("poly", x - half_w, y - end, x + half_w, y + end)
+    d.box("polyres", x - half_w, y - half_l, x + half_w, y + half_l)
+    d.box("rpm", x - half_w - 0.2, y - end - 0.2, x + half_w + 0.2, y + end + 0.2)
+    d.box("npc", x - half_w - 0.095, y - end - 0.095, x + half_w + 0.095, y + end + 0.095)
+    slot_w, slot_l, slot_space = RES_SLOT
+    count = max(1, int((RES_W - 0.39 - slot_w) / (slot_w + slot_space) + 1e-6) + 1)
+    first = x - ((count - 1) * (slot_w + slot_space) + slot_w) / 2
+    pads = []
+    for sign in (1, -1):
+        inner, outer = y + sign * (half_l - 0.08), y + sign * end
+        for i in range(count):
+            left = first + i * (slot_w + slot_space)
+            d.box("licon", left, y + sign * half_l, left + slot_w, y + sign * (half_l + slot_l))
+        d.box("li", x - half_w, inner, x + half_w, outer)
+        d.cuts("mcon", x - half_w, min(inner, outer), x + half_w, max(inner, outer), 0.17, 0.19, 0.09)
+        pads.append(d.box("met1", x - half_w + 0.02, inner + sign * 0.02, x + half_w - 0.02, outer - sign * 0.02))
+    return pads
+
+
+# ------------------------------------------------------------------
+# cap_mim_m3_1 centred on (x, y), top plate contacted along its foot
+# ------------------------------------------------------------------
+# Magic counts met4 over the plate as met4 to met3 coupling, though capm
+# lies between them, and adds 4 fF to a 92 fF unit. One row of via3 under
+# a narrow met4 strip keeps that out of the extracted netlist.
+def capacitor(d, x, y, side):
+    """Returns the capm box."""
+    left, low = snap(x - side / 2), snap(y - side / 2)
+    right, high = left + side, low + side
+    d.box("capm", left, low, right, high)
+    d.box("met3", left - CAP_BOTTOM, low - CAP_BOTTOM, right + CAP_BOTTOM, high + CAP_BOTTOM)
+    foot = low + CAP_CUT_INSET
+    d.cuts("via3", left + CAP_CUT_INSET, foot, right - CAP_CUT_INSET, foot + 0.2, 0.2, 0.2)
+    d.box("met4", left + 0.1, foot - 0.1, right - 0.1, foot + 0.3)
+    return db.DBox(left, low, right, high)
+
+
+# ------------------------------------------------------------------
+# nfet_01v8 with vertical fingers, diffusion from (x, y)
+# ------------------------------------------------------------------
+def switch(d, x, y):
+    """Returns the met1 source bar, drain bar and gate pad."""
+    finger = SWITCH_W / SWITCH_NF
+    pitch = SD_WIDTH + GATE_L
+    right = x + SWITCH_NF * pitch + SD_WIDTH
+    top = y + finger
+    d.box("diff", x, y, right, top)
+    d.box("nsdm", x - 0.125, y - 0.125, right + 0.125, top + 0.125)
+
+    # gates joined by a poly bar below, contacted beside the diffusion
+    bar = (y - 0.6, y - 0.27)
+    for i in range(SWITCH_NF):
+        left = x + SD_WIDTH + i * pitch
+        d.box("poly", left, bar[0], left + GATE_L, top + 0.13)
+    d.box("poly", x - 0.75, bar[0], x + SWITCH_NF * pitch, bar[1])
+    contact = (x - 0.6, bar[0] + 0.08, x - 0.43, bar[1] - 0.08)
+    d.box("licon", *contact)
+    d.box("npc", contact[0] - 0.1, contact[1] - 0.1, contact[2] + 0.1, contact[3] + 0.1)
+    d.box("li", contact[0] - 0.1, contact[1] - 0.045, contact[2] + 0.1, contact[3] + 0.045)
+    d.box("mcon", *contact)
+    gate = d.box("met1", contact[0] - 0.06, contact[1] - 0.03, contact[2] + 0.06, contact[3] + 0.06)
+
+    # source and drain strips
+    count = int((finger - 0.12 - 0.17) / 0.34 + 1e-6) + 1
+    low = y + (finger - (count - 1) * 0.34 - 0.17) / 2
+    high = low + (count - 1) * 0.34 + 0.17
+    sources, drains = [], []
+    for k in range(SWITCH_NF + 1):
+        left = x + k * pitch
+        d.cuts("licon", left + 0.06, low, left + 0.23, high, 0.17, 0.17)
+        d.box("li", left + 0.06, low - 0.08, left + 0.23, high + 0.08)
+        d.cuts("mcon", left + 0.06, low - 0.08, left + 0.23, high + 0.08, 0.17, 0.19)
+        (sources if k % 2 == 0 else drains).append(left)
+    for left in sources:
+        d.box("met1", left + 0.03, low - 0.14, left + 0.26, top + 0.5)
+    for left in drains:
+        d.box("met1", left + 0.03, y - 1.35, left + 0.26, high + 0.14)
+    source = d.box("met1", x + 0.03, top + 0.2, right - 0.03, top + 0.5)
+    drain = d.box("met1", drains[0] + 0.03, y - 1.35, drains[-1] + 0.26, y - 1.05)
+    return source, drain, gate
+
+
+# ------------------------------------------------------------------
+# Substrate taps
+# ------------------------------------------------------------------
+def tap_strip(d, x1, y1, x2, y2):
+    d.box("tap", x1, y1, x2, y2)
+    d.box("psdm", x1 - 0.125, y1 - 0.125, x2 + 0.125, y2 + 0.125)
+    d.cuts("licon", x1, y1, x2, y2, 0.17, 0.17, 0.12)
+    d.box("li", x1 + 0.04, y1 + 0.04, x2 - 0.04, y2 - 0.04)
+
+
+def tap_grid(d, lefts, y1, y2):
+    """Vertical ptap strips from each left edge, joined by strips along
+    the top and bottom; the vertical strips carry mcon and met1."""
+    w = TAP_WIDTH
+    for left in lefts:
+        tap_strip(d, left, y1, left + w, y2)
+        d.cuts("mcon", left + 0.04, y1 + 0.04, left + w - 0.04, y2 - 0.04, 0.17, 0.19)
+        d.box("met1", left + 0.04, y1 + 0.04, left + w - 0.04, y2 - 0.04)
+    for low in (y1, y2 - w):
+        d.box("tap", lefts[0], low, lefts[-1] + w, low + w)
+        d.box("li", lefts[0] + 0.04, low + 0.04, lefts[-1] + w - 0.04, low + w - 0.04)
+        for left, right in zip(lefts, lefts[1:]):
+            d.cuts("licon", left + w + 0.17, low, right - 0.17, low + w, 0.17, 0.17, 0.12)
+    d.box("psdm", lefts[0] - 0.125, y1 - 0.125, lefts[-1] + w + 0.125, y2 + 0.125)
+
+
+# ------------------------------------------------------------------
+# Buses of met2 tracks with a vss shield beside every track
+# ------------------------------------------------------------------
+class Bus:
+    def __init__(self, d, top, nets, x1, x2):
+        self.nets, self.slots, self.shields = nets, [], []
+        y = top
+        for net in nets:
+            self.shields.append((y - SHIELD_WIDTH, y))
+            y -= SHIELD_WIDTH + TRACK_GAP
+            self.slots.append((y - SIGNAL_WIDTH, y))
+            if net == "vss":
+                self.shields.append(self.slots[-1])
+            y -= SIGNAL_WIDTH + TRACK_GAP
+        self.shields.append((y - SHIELD_WIDTH, y))
+        self.top, self.bottom = top, y - SHIELD_WIDTH
+        self.first, self.last = self.slots[0][1], self.slots[-1][0]
+        for low, high in self.shields + self.slots:
+            d.box("met2", x1, low, x2, high)
+
+    def at(self, net, spare=-1):
+        """The track of a net; vss takes a shield, by default the lowest."""
+        return self.slots[self.nets.index(net)] if net != "vss" else self.shields[spare]
+
+
+def rail(d, x, top, bottom, buses):
+    """A vertical vss line of met1 tied to every shield it crosses."""
+    d.box("met1", x, bottom, x + RAIL_WIDTH, top)
+    for bus in buses:
+        for low, high in bus.shields:
+            if bottom <= low and high <= top:
+                via1(d, x, low, x + RAIL_WIDTH, high)
+
+
+def strip(d, x, top, bottom, bus, net, width=STRIP_WIDTH, spare=-1):
+    """A vertical met1 line joined to one track."""
+    d.box("met1", x - width / 2, bottom, x + width / 2, top)
+    low, high = bus.at(net, spare)
+    via1(d, x - width / 2, low, x + width / 2, high)
+
+
+# ------------------------------------------------------------------
+# Core
+# ------------------------------------------------------------------
+def core():
+    d = Drawing("ps_core")
+    big = max(CAP_SIDE)
+    cap_pitch = snap(big + 2 * CAP_BOTTOM + CAP_GAP)
+    cap_group = 4 * cap_pitch - CAP_GAP
+    res_block = 2 * (TAP_WIDTH + RES_TAP_SPACE) + 7 * RES_PITCH + RES_W
+    width = 2 * (RAIL_WIDTH + EDGE_GAP) + 2 * cap_group + 2 * EDGE_GAP + res_block
+    res_end = RES_L / 2 + RES_HEAD
+    band = 2 * (res_end + RES_TAP_SPACE + TAP_WIDTH + 0.3)
+
+    # columns, left to right
+    x_res_block = RAIL_WIDTH + EDGE_GAP + cap_group + EDGE_GAP
+    x_res = [x_res_block + TAP_WIDTH + RES_TAP_SPACE + RES_W / 2 + j * RES_PITCH for j in range(8)]
+    x_left_caps = RAIL_WIDTH + EDGE_GAP + big / 2 + CAP_BOTTOM
+    x_caps = [x_left_caps + c * cap_pitch for c in range(4)]
+    x_caps += [width - x for x in reversed(x_caps)]
+
+    # filter buses and bands, top down
+    names = [INPUTS] + [[stage + "_" + phase if stage else phase for phase in PHASES] for stage in STAGES]
+    buses, centres = [], []
+    y = 0.0
+    for k, nets in enumerate(names):
+        bus = Bus(d, y, nets, 0, width)
+        buses.append(bus)
+        y = bus.bottom
+        if k < 3:
+            centres.append(y - band / 2)
+            y -= band
+
+    # resistor columns, one straight chain of three per column
+    for j, x in enumerate(x_res):
+        phase = COLUMNS[j]
+        top = buses[0].first
+        for k, yc in enumerate(centres):
+            pad_top, pad_bottom = resistor(d, x, yc)
+            d.box("met1", x - STRIP_WIDTH / 2, pad_top.bottom, x + STRIP_WIDTH / 2, top)
+            low, high = buses[k].slots[phase]
+            via1(d, x - STRIP_WIDTH / 2, low, x + STRIP_WIDTH / 2, high)
+            top = pad_bottom.top
+        # The switch drops cross the output bus on met1, so the last
+        # segment comes down on met3.
+        via1(d, pad_bottom.left, pad_bottom.bottom, pad_bottom.right, pad_bottom.top)
+        d.box("met2", pad_bottom.left, pad_bottom.bottom, pad_bottom.right, pad_bottom.top)
+        via2(d, pad_bottom.left, pad_bottom.bottom, pad_bottom.right, pad_bottom.top)
+        d.box("met3", pad_bottom.left, pad_bottom.bottom, pad_bottom.right, pad_bottom.top)
+        d.box("met3", x - PLATE_STRIP / 2, pad_bottom.bottom, x + PLATE_STRIP / 2, buses[3].last)
+        low, high = buses[3].slots[phase]
+        via2(d, x - PLATE_STRIP / 2, low, x + PLATE_STRIP / 2, high)
+    taps = [x - RES_W / 2 - RES_TAP_SPACE - TAP_WIDTH for x in x_res] + [x_res[-1] + RES_W / 2 + RES_TAP_SPACE]
+    for yc in centres:
+        ring = res_end + RES_TAP_SPACE + TAP_WIDTH
+        tap_grid(d, taps, yc - ring, yc + ring)
+
+    # capacitor columns; the right group mirrors the left
+    for c, x in enumerate(x_caps):
+        phase = COLUMNS[c]
+        mirror = -1 if c < 4 else 1
+        for k, yc in enumerate(centres):
+            plate = capacitor(d, x, yc, CAP_SIDE[k])
+            outer = plate.left - CAP_BOTTOM if c < 4 else plate.right + CAP_BOTTOM
+            inner = outer - mirror * PLATE_STRIP
+            above = buses[k]
+            d.box("met3", outer, plate.top + CAP_BOTTOM, inner, above.first)
+            low, high = above.slots[(phase + 1) % 4]
+            via2(d, min(outer, inner), low, max(outer, inner), high)
+
+            edge = plate.right - 0.1 if c < 4 else plate.left + 0.1
+            below = buses[k + 1]
+            d.box("met4", edge, plate.bottom + CAP_CUT_INSET + 0.3, edge + mirror * PLATE_STRIP, below.last)
+            low, high = below.slots[phase]
+            x1, x2 = sorted((edge, edge + mirror * PLATE_STRIP))
+            d.box("met3", x1, low - 0.05, x2, high + 0.05)
+            via2(d, x1, low, x2, high)
+            via3(d, x1, low - 0.05, x2, high + 0.05)
+
+    # switch row below the filter outputs, the right half mirrored
+    outputs = buses[3]
+    tap_top = outputs.bottom - 0.4
+    tap_bottom = tap_top - TAP_WIDTH
+    diff_top = tap_bottom - 0.7
+    diff_bottom = diff_top - SWITCH_W / SWITCH_NF
+    drains = Bus(d, diff_bottom - 1.75, DRAINS, 0, width)
+    gates = Bus(d, drains.bottom - TRACK_GAP, GATES, 0, width)
+    cells = []
+    for p, phase in enumerate(PHASES):
+        group = [("mp", GATES[p], phase), ("mn", GATES[(p + 2) % 4], phase), (REPLICAS[p], REPLICA_GATES[p], phase)]
+        group += 3 * [(REPLICAS[p], "vss", "vss")]
+        cells += group if p < 2 else group[::-1]
+    diff_width = SWITCH_NF * (SD_WIDTH + GATE_L) + SD_WIDTH
+    centres_x = [width / 2 + (i - (len(cells) - 1) / 2) * SWITCH_PITCH for i in range(len(cells))]
+    tap_strip(d, centres_x[0] - 2.5, tap_bottom, centres_x[-1] + 2.5, tap_top)
+    for i, (drain, gate, source) in enumerate(cells):
+        xc = snap(centres_x[i])
+        x = xc - diff_width / 2
+        d.axis = xc if i >= len(cells) // 2 else None
+        switch(d, x, diff_bottom)
+        strip(d, xc, outputs.first, diff_top + 0.2, outputs, source)
+        strip(d, xc, diff_bottom - 1.05, drains.last, drains, drain)
+        strip(d, x - 0.515, diff_bottom - 0.55, gates.last, gates, gate, width=0.29, spare=0)
+        low, high = outputs.shields[-1]
+        d.box("met1", x - 0.75, tap_bottom + 0.05, x - 0.35, high)
+        d.cuts("mcon", x - 0.75, tap_bottom + 0.04, x - 0.35, tap_top - 0.04, 0.17, 0.19)
+        via1(d, x - 0.75, low, x - 0.35, high)
+        d.axis = None
+
+    # vss rails at both ends and beside the resistors
+    for x in (x_res_block + TAP_WIDTH / 2 - RAIL_WIDTH / 2, x_res_block + res_block - TAP_WIDTH / 2 - RAIL_WIDTH / 2):
+        rail(d, x, 0, buses[3].top, buses)
+    for x in (0, width - RAIL_WIDTH):
+        rail(d, x, 0, gates.bottom, buses + [drains, gates])
+
+    # ports: inputs and gates on the left, outputs on the right
+    for net in ("fp", "fn"):
+        low, high = buses[0].at(net)
+        d.pin("met2", net, 0, low, 0.4, high)
+    for net in GATES:
+        d.pin("met2", net, 0, gates.at(net)[0], 0.4, gates.at(net)[1])
+    for net in DRAINS:
+        d.pin("met2", net, width - 0.4, drains.at(net)[0], width, drains.at(net)[1])
+    d.pin("met1", "vss", 0, -1.0, RAIL_WIDTH, 0)
+    return d
+
+
+def main(argv):
+    out = Path(argv[1]) if len(argv) > 1 else Path("build/gds/ps_core.gds")
+    core().write(out)
+
+
+if __name__ == "__main__":
+    main(sys.argv)
