@@ -41,8 +41,8 @@ SIGNAL_WIDTH  = 0.4
 SHIELD_WIDTH  = 0.3
 TRACK_GAP     = 0.6
 RAIL_WIDTH    = 0.5
-STRIP_WIDTH   = 0.6
-PLATE_STRIP   = 0.8
+STRIP_WIDTH   = 0.4
+PLATE_STRIP   = 0.5
 TAP_WIDTH     = 0.41
 
 # ------------------------------------------------------------------
