@@ -394,9 +394,10 @@ def core():
         via1(d, x - 0.75, low, x - 0.35, high)
         d.axis = None
 
-    # vss rails at both ends and beside the resistors
-    for x in (x_res_block + TAP_WIDTH / 2 - RAIL_WIDTH / 2, x_res_block + res_block - TAP_WIDTH / 2 - RAIL_WIDTH / 2):
-        rail(d, x, 0, buses[3].top, buses)
+    # vss rails at both ends and over every resistor tap, so that each
+    # resistor strip has a rail on either side
+    for left in taps:
+        rail(d, left + TAP_WIDTH / 2 - RAIL_WIDTH / 2, 0, buses[3].top, buses)
     for x in (0, width - RAIL_WIDTH):
         rail(d, x, 0, gates.bottom, buses + [drains, gates])
 
