@@ -270,13 +270,13 @@ class Bus:
         return self.slots[self.nets.index(net)] if net != "vss" else self.shields[spare]
 
 
-def rail(d, x, top, bottom, buses):
-    """A vertical vss line of met1 tied to every shield it crosses."""
-    d.box("met1", x, bottom, x + RAIL_WIDTH, top)
+def rail(d, x, top, bottom, buses, metal="met1"):
+    """A vertical vss line tied to every shield it crosses."""
+    d.box(metal, x, bottom, x + RAIL_WIDTH, top)
     for bus in buses:
         for low, high in bus.shields:
             if bottom <= low and high <= top:
-                via1(d, x, low, x + RAIL_WIDTH, high)
+                (via1 if metal == "met1" else via2)(d, x, low, x + RAIL_WIDTH, high)
 
 
 def strip(d, x, top, bottom, bus, net, width=STRIP_WIDTH, spare=-1):
@@ -395,9 +395,11 @@ def core():
         d.axis = None
 
     # vss rails at both ends and over every resistor tap, so that each
-    # resistor strip has a rail on either side
+    # resistor strip has a rail on either side, on met3 too where the
+    # last segment runs
     for left in taps:
         rail(d, left + TAP_WIDTH / 2 - RAIL_WIDTH / 2, 0, buses[3].top, buses)
+        rail(d, left + TAP_WIDTH / 2 - RAIL_WIDTH / 2, centres[2] - RES_L / 2, buses[3].bottom - 0.1, buses, "met3")
     for x in (0, width - RAIL_WIDTH):
         rail(d, x, 0, gates.bottom, buses + [drains, gates])
 
