@@ -10,15 +10,14 @@ import klayout.db as db
 # ------------------------------------------------------------------
 # Device sizes
 # ------------------------------------------------------------------
-# Half of the 4 um x 4.9 um stage resistor; two halves in parallel keep
-# the end resistance of the whole.
-RES_W      = 2.0
-RES_L      = 4.9
-# Unit side of each stage's capacitor, two units in parallel. The
-# model's perimeter term sets the side: two units match one plate of
-# 9.45, 7.9 and 6.7 um (185, 130 and 94 fF) within 0.2 % at tt.
-CAP_SIDE   = [6.64, 5.545, 4.695]
-SWITCH_W   = 12.0
+# Each stage resistor is two halves in parallel, of half the width and the
+# same length, so that the end resistance scales with the whole. Each
+# stage capacitor is two units; the model's perimeter term sets the side,
+# within 0.2 % at tt of one plate of 9.45, 7.9 and 6.7 um.
+RES_W      = 2.0                     # half of the 4 um stage resistor
+RES_L      = 4.9                     # 500 ohm with both halves
+CAP_SIDE   = [6.64, 5.545, 4.695]    # 185, 130 and 94 fF a stage
+SWITCH_W   = 12.0                    # 73 ohm at ss_cold, 15 % of the last R
 SWITCH_NF  = 4
 
 # ------------------------------------------------------------------
