@@ -11,11 +11,11 @@ The signal path and the bias are drawn below.
                RB1 to VB1             RB2 to VSS                       ^ d0..d3, ri, rq
     IBIAS -- ps_bias: mirrors, VB1, VB3, tail gates (EN) ---- ps_decode (SEL1, SEL0, EN)
 
-ps_ppf and ps_mux together form ps_core, which will be drawn as one layout.
+ps_ppf and ps_mux together form ps_core, which is drawn as one layout and signed off on its own (section 5).
 
 ## 2 Results
 
-The following table gives every row of the specification with its worst figure from `signoff run signoff/phase_shifter.toml` on this commit, over the corners tt (1.8 V, 27 C), ss_cold (1.62 V, 0 C), ss_hot (1.62 V, 85 C) and ff_hot (1.98 V, 85 C). The view is the schematic with estimated wire loads and junction areas; nothing is extracted yet. The step error takes 30 fixed-seed mismatch samples at each corner.
+The following table gives every row of the specification with its worst figure from `signoff run signoff/phase_shifter.toml` on this commit, over the corners tt (1.8 V, 27 C), ss_cold (1.62 V, 0 C), ss_hot (1.62 V, 85 C) and ff_hot (1.98 V, 85 C). The view is the schematic with estimated wire loads and junction areas, as it stood before the core was drawn. The estimates have since left ps_ppf and ps_mux, and section 5 gives the drawn core's figures. The step error takes 30 fixed-seed mismatch samples at each corner.
 
 | Row | Limit | Worst | Corner | Bench | Status |
 |---|---|---|---|---|---|
@@ -42,7 +42,7 @@ The figures of the same run at each corner are given in the next table. Gain is 
 | ss_hot | 0.38 | -4.9 | -4.6 | 72 | -48.7 | 0.0013 |
 | ff_hot | 0.61 | -4.6 | -4.3 | 46 | -50.6 | 0.012 |
 
-The macro is not signed off. `signoff run` ends in SIGNOFF OPEN, because the rows and parts in signoff/pending are not built yet (the drawn core, the Verilog-A model, the decoder's RTL and flow, and the planted faults). Only a last line of SIGNOFF PASS is signed off.
+The macro is not signed off. `signoff run` ends in SIGNOFF OPEN, because the rows and parts in signoff/pending are not built yet (the extracted core in the whole-circuit benches, the Verilog-A model, the decoder's RTL and flow, and three of the planted faults). Only a last line of SIGNOFF PASS is signed off.
 
 ## 3 Ports
 
@@ -68,29 +68,64 @@ Phase is taken on V(OUTP) - V(OUTN) against the source EMF, and each step is a f
 | 1 0 | I- to MP, I+ to MN | Q+, Q- | -180 |
 | 1 1 | Q- to MP, Q+ to MN | I+, I- | -270 |
 
-## 5 Files
+## 5 Core layout
+
+layout/ps_core.py draws ps_core with klayout.db into build/gds/ps_core.gds, and signoff/ps_core.toml signs it off on its own: DRC in KLayout and in Magic's full rules, LVS, extraction, and the core bench (benches/core.sp) at tt, ss_hot and ff_hot. The bench simulates the extracted core inside the rest of the circuit as schematics and takes the phase steps of V(MP) - V(MN) against V(FP) - V(FN), with no mismatch. The picture below is made by layout/render.py.
+
+![ps_core layout](doc/ps_core.png)
+
+Each filter stage is a band between two met2 buses, whose four tracks run in the order I+, Q+, I-, Q- with a vss shield beside every track. The stage's eight half resistors stand in the middle in the order I+ Q+ I- Q- Q- I- Q+ I+, with a ptap strip and a vss rail between neighbouring columns, and its eight capacitor units stand four on each side in the same order, the right group mirroring the left. The three resistors of one column form a straight chain through the bands. Every track runs the full width, and every strip to a track runs to the far edge of its bus, so that the four phases carry the same wiring. The 24 switches share one row below the output bus, grouped by phase (main to MP, main to MN, replica, three dummies), with the right half mirrored and a ptap row above them.
+
+The ports leave the cell as listed in the following table.
+
+| Ports | Metal | Edge |
+|---|---|---|
+| fp, fn | met2 | left, top bus |
+| mp, mn, rip, rqp, rin, rqn | met2 | right, drain bus below the switches |
+| d0, d1, d2, d3, ri, rq | met2 | left, gate bus at the bottom |
+| vss | met1 | left rail |
+
+The following table gives the figures of `signoff run signoff/ps_core.toml`, which ends in SIGNOFF PASS with the planted layout fault caught by LVS. The capacitances are the extracted wiring on each node, to vss and to other nets.
+
+| Figure | Value |
+|---|---|
+| Size | 94.6 um x 96.3 um, 9111 um2 |
+| DRC | no violation in KLayout or Magic |
+| LVS | 72 devices and 15 ports match |
+| Wiring capacitance, whole cell | 709 fF |
+| Wiring on FP, FN | 27.4, 27.2 fF |
+| Wiring on the inner filter nodes | 32.2 to 33.7 fF |
+| Wiring on each filter output | 37.3 to 37.6 fF |
+| Wiring on MP, MN | 32.9, 32.8 fF |
+| Wiring on each replica node | 32.5 to 32.8 fF |
+| Core step error, limit 1.5 deg | 0.067 deg tt, 0.105 deg ss_hot, 0.069 deg ff_hot |
+
+The wiring is several times the estimates that the schematic carried, and it costs gain. The core loses 18.4 dB from FP, FN to MP, MN at tt against 16.6 dB with the estimates, and the select bench of the whole circuit, run by `signoff sim` with the extracted core in place of ps_core, gives -6.9 dB at ss_hot, below the -6 dB row (design note: Extracted core wiring is far above the estimates).
+
+## 6 Files
 
 | Path | Contents |
 |---|---|
 | spice/ | one subcircuit a block: ps_bias, ps_driver, ps_ppf, ps_mux, ps_core, ps_output, ps_decode, and the top level |
-| benches/ | ngspice testbenches (ac, select, wake, ripple, standby, bias), their common source and load, and phase_measure.py |
-| tests/ | tests of phase_measure.py |
-| signoff/ | the sign-off configuration, the locked limits and the pending list |
-| doc/ | design review and design notes |
+| benches/ | ngspice testbenches (ac, select, wake, ripple, standby, bias, and core for the drawn core), their common source and load, and phase_measure.py |
+| layout/ | ps_core.py, the core's layout script, and render.py, which makes doc/ps_core.png |
+| tests/ | tests of phase_measure.py, and planted faults in tests/faults/ |
+| signoff/ | the sign-off configurations of the macro and of the drawn core, the locked limits and the pending list |
+| doc/ | design review, design notes and the picture of the core layout |
 
-## 6 Use
+## 7 Use
 
 The project needs these tools:
 - `signoff`, the project's sign-off command, installed on the machine;
 - ngspice 45 and the SKY130 kit under $PDK_ROOT;
-- Python 3 with numpy and pytest (installed by the commands below).
+- Python 3 with numpy, pytest and the klayout module (installed by the commands below).
 
 Two commands do all the set-up and the work on a fresh machine:
 
     make select       # the select bench at tt: four phases, gain and power
     bash .ci/run      # installs what it needs, then runs the tests: make test
 
-`make test` runs the Python tests, then `signoff run` on every configuration in signoff/, and prints signoff/pending. It fails on SIGNOFF FAIL or ERROR. One bench at one corner runs with `make BENCH CORNER=ss_hot` (ac, select, wake, ripple, standby, bias).
+`make test` draws the core (`make layout`), runs the Python tests, then `signoff run` on every configuration in signoff/, and prints signoff/pending. It fails on SIGNOFF FAIL or ERROR. One bench at one corner runs with `make BENCH CORNER=ss_hot` (ac, select, wake, ripple, standby, bias). `make layout-png` redraws the picture of the core.
 
 The whole of `.ci/run` took 111 s on 8 cores in a clean clone, of which the spec check of `signoff run` took 90 s. One bench at tt through `signoff sim` took the following times on the same machine.
 
@@ -102,3 +137,4 @@ The whole of `.ci/run` took 111 s on 8 cores in a clean clone, of which the spec
 | ripple | 1.1 us transient | 79 |
 | standby | 1 us transient | 22 |
 | bias | operating point | 1 |
+| core (signoff/ps_core.toml) | AC sweep of four states on the extracted core | 2 |
