@@ -6,6 +6,7 @@ CORNER ?= tt
 BENCHES = ac select wake change ripple standby bias
 PYTHON ?= python3
 
+<<<<<<< HEAD
 # ------------------------------------------------------------------
 # Crossings, outside CI
 # ------------------------------------------------------------------
@@ -18,6 +19,9 @@ CROSSING_RUNS    = $(foreach bench,$(CROSSING_BENCHES),\
                      $(foreach corner,$(CROSSING_CORNERS),build/crossings/$(bench).$(corner).log))
 
 .PHONY: select test setup signoff crossings crossing-runs $(BENCHES)
+=======
+.PHONY: select test setup signoff layout layout-png $(BENCHES)
+>>>>>>> layout
 
 # ------------------------------------------------------------------
 # Main job and tests
@@ -25,7 +29,7 @@ CROSSING_RUNS    = $(foreach bench,$(CROSSING_BENCHES),\
 select: setup
 	signoff sim $(CONFIG) select --corner $(CORNER)
 
-test: setup
+test: setup layout
 	$(PYTHON) -m pytest -q tests
 	@status=0; \
 	for config in $$(ls signoff/*.toml | grep -v '\.limits\.toml$$'); do \
@@ -41,7 +45,7 @@ test: setup
 	exit $$status
 
 setup:
-	@$(PYTHON) -c "import numpy" 2>/dev/null || $(PYTHON) -m pip install --quiet --no-cache-dir -r requirements.txt
+	@$(PYTHON) -c "import numpy, klayout.db" 2>/dev/null || $(PYTHON) -m pip install --quiet --no-cache-dir -r requirements.txt
 	@command -v ngspice >/dev/null || { echo "setup: ngspice is not on PATH"; exit 1; }
 	@command -v signoff >/dev/null || { echo "setup: signoff is not on PATH"; exit 1; }
 
@@ -55,6 +59,7 @@ signoff: setup
 	signoff run $(CONFIG)
 
 # ------------------------------------------------------------------
+<<<<<<< HEAD
 # Shortest bench of each block at every crossing
 # ------------------------------------------------------------------
 crossings: setup
@@ -72,3 +77,12 @@ build/crossings/%.log:
 	  $(if $(filter ac.%,$*),--samples 0) -j 1 --out build/crossings/$* > $@.part 2>&1; \
 	echo $$? > build/crossings/$*.status
 	@mv $@.part $@
+=======
+# Core layout and its picture
+# ------------------------------------------------------------------
+layout:
+	$(PYTHON) layout/ps_core.py build/gds/ps_core.gds
+
+layout-png: layout
+	$(PYTHON) layout/render.py build/gds/ps_core.gds doc/ps_core.png
+>>>>>>> layout
