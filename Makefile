@@ -6,7 +6,6 @@ CORNER ?= tt
 BENCHES = ac select wake change ripple standby bias
 PYTHON ?= python3
 
-<<<<<<< HEAD
 # ------------------------------------------------------------------
 # Crossings, outside CI
 # ------------------------------------------------------------------
@@ -18,15 +17,12 @@ CROSSING_JOBS   ?= 4
 CROSSING_RUNS    = $(foreach bench,$(CROSSING_BENCHES),\
                      $(foreach corner,$(CROSSING_CORNERS),build/crossings/$(bench).$(corner).log))
 
-.PHONY: select test setup signoff crossings crossing-runs $(BENCHES)
-=======
-.PHONY: select test setup signoff layout layout-png $(BENCHES)
->>>>>>> layout
+.PHONY: select test setup signoff layout layout-png crossings crossing-runs $(BENCHES)
 
 # ------------------------------------------------------------------
 # Main job and tests
 # ------------------------------------------------------------------
-select: setup
+select: setup layout
 	signoff sim $(CONFIG) select --corner $(CORNER)
 
 test: setup layout
@@ -52,17 +48,25 @@ setup:
 # ------------------------------------------------------------------
 # One bench at one corner, and the whole sign-off
 # ------------------------------------------------------------------
-$(filter-out select,$(BENCHES)): setup
+$(filter-out select,$(BENCHES)): setup layout
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
 
-signoff: setup
+signoff: setup layout
 	signoff run $(CONFIG)
 
 # ------------------------------------------------------------------
-<<<<<<< HEAD
+# Core layout and its picture
+# ------------------------------------------------------------------
+layout:
+	$(PYTHON) layout/ps_core.py build/gds/ps_core.gds
+
+layout-png: layout
+	$(PYTHON) layout/render.py build/gds/ps_core.gds doc/ps_core.png
+
+# ------------------------------------------------------------------
 # Shortest bench of each block at every crossing
 # ------------------------------------------------------------------
-crossings: setup
+crossings: setup layout
 	rm -rf build/crossings
 	$(MAKE) --no-print-directory -j $(CROSSING_JOBS) crossing-runs
 	$(PYTHON) crossings/table.py --config $(CROSSING_CONFIG) --runs build/crossings --output doc/crossings.md
@@ -77,12 +81,3 @@ build/crossings/%.log:
 	  $(if $(filter ac.%,$*),--samples 0) -j 1 --out build/crossings/$* > $@.part 2>&1; \
 	echo $$? > build/crossings/$*.status
 	@mv $@.part $@
-=======
-# Core layout and its picture
-# ------------------------------------------------------------------
-layout:
-	$(PYTHON) layout/ps_core.py build/gds/ps_core.gds
-
-layout-png: layout
-	$(PYTHON) layout/render.py build/gds/ps_core.gds doc/ps_core.png
->>>>>>> layout
