@@ -32,5 +32,17 @@ let supply_ma       = -1000*i(vdd)
 foreach name vb1_v vb3_v vtail_v driver_drain_v driver_tail_v output_drain_v output_tail_v driver_drain_gate_v output_drain_gate_v supply_ma
   print $name
 end
+
+* ------------------------------------------------------------------
+* Tail currents and saturation margins
+* ------------------------------------------------------------------
+* margin is VDS above the model's own saturation voltage
+let driver_tail_ma       = 1000*@m.xdut.xdriver.xtail.msky130_fd_pr__nfet_01v8[id]
+let output_tail_ma       = 1000*@m.xdut.xoutput.xtail.msky130_fd_pr__nfet_01v8[id]
+let driver_tail_margin_v = @m.xdut.xdriver.xtail.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xdriver.xtail.msky130_fd_pr__nfet_01v8[vdsat]
+let output_tail_margin_v = @m.xdut.xoutput.xtail.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xoutput.xtail.msky130_fd_pr__nfet_01v8[vdsat]
+foreach name driver_tail_ma output_tail_ma driver_tail_margin_v output_tail_margin_v
+  print $name
+end
 .endc
 .end
