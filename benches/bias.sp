@@ -36,12 +36,30 @@ end
 * ------------------------------------------------------------------
 * Tail currents and saturation margins
 * ------------------------------------------------------------------
-* margin is VDS above the model's own saturation voltage
+* margin is |VDS| above the model's own saturation voltage
 let driver_tail_ma       = 1000*@m.xdut.xdriver.xtail.msky130_fd_pr__nfet_01v8[id]
 let output_tail_ma       = 1000*@m.xdut.xoutput.xtail.msky130_fd_pr__nfet_01v8[id]
 let driver_tail_margin_v = @m.xdut.xdriver.xtail.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xdriver.xtail.msky130_fd_pr__nfet_01v8[vdsat]
 let output_tail_margin_v = @m.xdut.xoutput.xtail.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xoutput.xtail.msky130_fd_pr__nfet_01v8[vdsat]
 foreach name driver_tail_ma output_tail_ma driver_tail_margin_v output_tail_margin_v
+  print $name
+end
+
+* ------------------------------------------------------------------
+* Saturation margins inside the bias
+* ------------------------------------------------------------------
+* reference tail unit and the pair replica above it
+let reference_tail_margin_v  = @m.xdut.xbias.xdtail.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xbias.xdtail.msky130_fd_pr__nfet_01v8[vdsat]
+let tail_replica_margin_v    = @m.xdut.xbias.xrtail.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xbias.xrtail.msky130_fd_pr__nfet_01v8[vdsat]
+
+* first mirror and its cascode
+let sink_margin_v            = @m.xdut.xbias.xsink.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xbias.xsink.msky130_fd_pr__nfet_01v8[vdsat]
+let sink_cascode_margin_v    = @m.xdut.xbias.xcsink.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xbias.xcsink.msky130_fd_pr__nfet_01v8[vdsat]
+
+* PMOS tail branch and its cascode
+let tail_mirror_margin_v     = abs(@m.xdut.xbias.xptail.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xbias.xptail.msky130_fd_pr__pfet_01v8[vdsat])
+let tail_cascode_margin_v    = abs(@m.xdut.xbias.xpctail.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xbias.xpctail.msky130_fd_pr__pfet_01v8[vdsat])
+foreach name reference_tail_margin_v tail_replica_margin_v sink_margin_v sink_cascode_margin_v tail_mirror_margin_v tail_cascode_margin_v
   print $name
 end
 .endc

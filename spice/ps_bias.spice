@@ -6,70 +6,145 @@
 * ------------------------------------------------------------------
 * Enable inverter
 * ------------------------------------------------------------------
-xinvp  enb  en  vdd  vdd  sky130_fd_pr__pfet_01v8  l=0.15 w=2 nf=1
+xinvp   enb  en  vdd  vdd  sky130_fd_pr__pfet_01v8  l=0.15 w=2 nf=1
 + ad={2*0.29} as={2*0.29} pd={2*(2+0.29)} ps={2*(2+0.29)}
-xinvn  enb  en  vss  vss  sky130_fd_pr__nfet_01v8  l=0.15 w=1 nf=1
+xinvn   enb  en  vss  vss  sky130_fd_pr__nfet_01v8  l=0.15 w=1 nf=1
++ ad={1*0.29} as={1*0.29} pd={2*(1+0.29)} ps={2*(1+0.29)}
+
+* ------------------------------------------------------------------
+* NMOS cascode gate
+* ------------------------------------------------------------------
+* The source PMOS is always on and the diode returns to nsrc, so with
+* EN low vcasn rests at VDD and draws nothing. The cascodes are then
+* already on when EN rises; a grounded vcasn held IBIAS open for 40 ns.
+xpcasn  vcasn  vss    vdd   vdd  sky130_fd_pr__pfet_01v8  l=4 w=1 nf=1
++ ad={1*0.29} as={1*0.29} pd={2*(1+0.29)} ps={2*(1+0.29)}
+xdcasn  vcasn  vcasn  nsrc  vss  sky130_fd_pr__nfet_01v8  l=6 w=1 nf=1
 + ad={1*0.29} as={1*0.29} pd={2*(1+0.29)} ps={2*(1+0.29)}
 
 * ------------------------------------------------------------------
 * Reference input
 * ------------------------------------------------------------------
-* The EN switch sits under the diode and the first mirror, not between
-* the pin and the diode. A switch at the pin sees the diode's 0.8 V on
-* its source and starved the reference to 14 uA at ss_cold. Here it has
-* full gate drive, and with EN low no path is left from IBIAS to VSS, so
-* the bench reference stops and the pin floats up.
-xdref  ibias  ibias  nsrc  vss  sky130_fd_pr__nfet_01v8  l=0.5 w=2 nf=1
-+ ad={2*0.29} as={2*0.29} pd={2*(2+0.29)} ps={2*(2+0.29)}
-* 120 uA through 10 um leaves about 10 mV, common to diode and mirror
-xsw    nsrc  en  vss  vss  sky130_fd_pr__nfet_01v8  l=0.15 w=10 nf=2
+* The EN switch sits under the reference and the first mirror, not
+* between the pin and the diode, where it starved the reference at
+* ss_cold. With EN low no path is left from IBIAS to VSS.
+xcref   ibias  vcasn  dref  vss  sky130_fd_pr__nfet_01v8  l=0.5 w=4 nf=1
++ ad={4*0.29} as={4*0.29} pd={2*(4+0.29)} ps={2*(4+0.29)}
+* wide, so IBIAS sits near 0.7 V and the bench source keeps its headroom
+xdref   dref   ibias  nsrc  vss  sky130_fd_pr__nfet_01v8  l=1 w=16 nf=2
++ ad={1*8*0.29} as={2*8*0.29} pd={2*1*(8+0.29)} ps={2*2*(8+0.29)}
+xsw     nsrc   en     vss   vss  sky130_fd_pr__nfet_01v8  l=0.15 w=10 nf=2
 + ad={1*5*0.29} as={2*5*0.29} pd={2*1*(5+0.29)} ps={2*2*(5+0.29)}
 
 * ------------------------------------------------------------------
 * PMOS mirror, 100 uA branches
 * ------------------------------------------------------------------
-* five units sink 100 uA from the PMOS diode
-xsink  pgate  ibias  nsrc  vss  sky130_fd_pr__nfet_01v8  l=0.5 w=10 nf=5
-+ ad={3*2*0.29} as={3*2*0.29} pd={2*3*(2+0.29)} ps={2*3*(2+0.29)}
-* PMOS Vth is near 1 V, so the diode is wide to keep its VSG low at 1.62 V
-xpdio  pgate  pgate  vdd  vdd  sky130_fd_pr__pfet_01v8  l=0.5 w=24 nf=6
-+ ad={3*4*0.29} as={4*4*0.29} pd={2*3*(4+0.29)} ps={2*4*(4+0.29)}
-xpoff  pgate  en  vdd  vdd  sky130_fd_pr__pfet_01v8  l=0.15 w=2 nf=1
+* cascoded, because pgate moves with VDD
+xcsink  pgate  vcasn  dsink  vss  sky130_fd_pr__nfet_01v8  l=0.5 w=20 nf=5
++ ad={3*4*0.29} as={3*4*0.29} pd={2*3*(4+0.29)} ps={2*3*(4+0.29)}
+xsink   dsink  ibias  nsrc   vss  sky130_fd_pr__nfet_01v8  l=1 w=80 nf=10
++ ad={5*8*0.29} as={6*8*0.29} pd={2*5*(8+0.29)} ps={2*6*(8+0.29)}
+
+* Wide-swing diode. Every PMOS unit on pgate sits under a cascode on
+* vcasp at the same VSD, about 0.2 V, so the branch ratios hold over VDD.
+xpdio   dpdio  pgate  vdd    vdd  sky130_fd_pr__pfet_01v8  l=0.5 w=36 nf=9
++ ad={4*4*0.29} as={5*4*0.29} pd={2*4*(4+0.29)} ps={2*5*(4+0.29)}
+xpcdio  pgate  vcasp  dpdio  vdd  sky130_fd_pr__pfet_01v8  l=0.5 w=48 nf=12
++ ad={6*4*0.29} as={7*4*0.29} pd={2*6*(4+0.29)} ps={2*7*(4+0.29)}
+xpoff   pgate  en     vdd    vdd  sky130_fd_pr__pfet_01v8  l=0.15 w=2 nf=1
 + ad={2*0.29} as={2*0.29} pd={2*(2+0.29)} ps={2*(2+0.29)}
 
-* tail gate diode, 100 uA, so the tail gates charge within 10 ns
-xptail vtail  pgate  vdd  vdd  sky130_fd_pr__pfet_01v8  l=0.5 w=24 nf=6
-+ ad={3*4*0.29} as={4*4*0.29} pd={2*3*(4+0.29)} ps={2*4*(4+0.29)}
-* same density as the tails (10 um per 100 uA at L 0.25)
-xdtail vtail  vtail  vss  vss  sky130_fd_pr__nfet_01v8  l=0.25 w=10 nf=5
-+ ad={3*2*0.29} as={3*2*0.29} pd={2*3*(2+0.29)} ps={2*3*(2+0.29)}
-xgtail vtail  enb  vss  vss  sky130_fd_pr__nfet_01v8  l=0.15 w=1 nf=1
+* ------------------------------------------------------------------
+* PMOS cascode gate
+* ------------------------------------------------------------------
+* The diode has its own EN switch, so vcasp can be grounded with EN
+* low. The sink returns to VSS, not nsrc, because a grounded vcasp
+* would otherwise bypass the EN switch.
+xncasp  vcasp  ibias  vss    vss  sky130_fd_pr__nfet_01v8  l=1 w=8 nf=1
++ ad={8*0.29} as={8*0.29} pd={2*(8+0.29)} ps={2*(8+0.29)}
+xscasp  scasp  enb    vdd    vdd  sky130_fd_pr__pfet_01v8  l=0.15 w=2 nf=1
++ ad={2*0.29} as={2*0.29} pd={2*(2+0.29)} ps={2*(2+0.29)}
+xdcasp  vcasp  vcasp  scasp  vdd  sky130_fd_pr__pfet_01v8  l=2 w=4 nf=1
++ ad={4*0.29} as={4*0.29} pd={2*(4+0.29)} ps={2*(4+0.29)}
+xgcasp  vcasp  enb    vss    vss  sky130_fd_pr__nfet_01v8  l=0.15 w=1 nf=1
++ ad={1*0.29} as={1*0.29} pd={2*(1+0.29)} ps={2*(1+0.29)}
+
+* ------------------------------------------------------------------
+* Tail gate, 100 uA
+* ------------------------------------------------------------------
+xptail  dptail  pgate  vdd     vdd  sky130_fd_pr__pfet_01v8  l=0.5 w=36 nf=9
++ ad={4*4*0.29} as={5*4*0.29} pd={2*4*(4+0.29)} ps={2*5*(4+0.29)}
+xpctail vtail   vcasp  dptail  vdd  sky130_fd_pr__pfet_01v8  l=0.5 w=48 nf=12
++ ad={6*4*0.29} as={7*4*0.29} pd={2*6*(4+0.29)} ps={2*7*(4+0.29)}
+
+* The tail unit stands under a replica of the driver pair at the pair's
+* density with its gate on VB1, so its drain copies the tails' own VDS.
+xrtail  vtail  vb1    stail  vss  sky130_fd_pr__nfet_01v8  l=0.15 w=8 nf=2
++ ad={1*4*0.29} as={2*4*0.29} pd={2*1*(4+0.29)} ps={2*2*(4+0.29)}
+* one thirtieth of a tail, 5 um fingers as in the tails
+xdtail  stail  vtail  vss    vss  sky130_fd_pr__nfet_01v8  l=0.25 w=10 nf=2
++ ad={1*5*0.29} as={2*5*0.29} pd={2*1*(5+0.29)} ps={2*2*(5+0.29)}
+* Holds vtail near 0.9 V while VB1 is still low at wake-up, which keeps
+* the filter input dip near its former depth. In operation it sits
+* 0.5 V from gate to source and passes under 1 uA, all of it into xdtail.
+xbtail  vtail  vtail  stail  vss  sky130_fd_pr__nfet_01v8  l=0.5 w=8 nf=2
++ ad={1*4*0.29} as={2*4*0.29} pd={2*1*(4+0.29)} ps={2*2*(4+0.29)}
+xgtail  vtail  enb    vss    vss  sky130_fd_pr__nfet_01v8  l=0.15 w=1 nf=1
++ ad={1*0.29} as={1*0.29} pd={2*(1+0.29)} ps={2*(1+0.29)}
+xgstail stail  enb    vss    vss  sky130_fd_pr__nfet_01v8  l=0.15 w=1 nf=1
++ ad={1*0.29} as={1*0.29} pd={2*(1+0.29)} ps={2*(1+0.29)}
+
+* ------------------------------------------------------------------
+* Knee gate, 33 uA
+* ------------------------------------------------------------------
+* A tail-type diode, one unit of the knee devices in the VB branches.
+* It is a separate diode rather than vtail, because vtail depends on
+* VB1 and the VB1 branch would then close a loop.
+xpknee  dpknee  pgate  vdd     vdd  sky130_fd_pr__pfet_01v8  l=0.5 w=12 nf=3
++ ad={1*4*0.29} as={2*4*0.29} pd={2*1*(4+0.29)} ps={2*2*(4+0.29)}
+xpcknee vknee   vcasp  dpknee  vdd  sky130_fd_pr__pfet_01v8  l=0.5 w=16 nf=4
++ ad={2*4*0.29} as={3*4*0.29} pd={2*2*(4+0.29)} ps={2*3*(4+0.29)}
+xdknee  vknee   vknee  vss     vss  sky130_fd_pr__nfet_01v8  l=0.25 w=3.5 nf=1
++ ad={3.5*0.29} as={3.5*0.29} pd={2*(3.5+0.29)} ps={2*(3.5+0.29)}
+xgknee  vknee   enb    vss     vss  sky130_fd_pr__nfet_01v8  l=0.15 w=1 nf=1
 + ad={1*0.29} as={1*0.29} pd={2*(1+0.29)} ps={2*(1+0.29)}
 
 * ------------------------------------------------------------------
 * Gate bias VB1 and VB3
 * ------------------------------------------------------------------
-* Each VB is a replica of its pair at the same current density, on a
-* 2 kohm resistor whose 0.3 V is the tail's drain voltage. A plain diode
-* did not track: its strong-inversion VGS falls at 0 C while the pair's
-* rises, which pushed both tails into triode at ss_cold.
-* 150 uA each; at wake-up VB3 must charge about 12 pF of coupling caps
-xpvb1  vb1  pgate  vdd  vdd  sky130_fd_pr__pfet_01v8  l=0.5 w=36 nf=9
-+ ad={5*4*0.29} as={5*4*0.29} pd={2*5*(4+0.29)} ps={2*5*(4+0.29)}
+* Each VB is a replica of its pair at the same current density, so the
+* pair's source sits where the replica's does. A plain diode did not
+* track: its strong-inversion VGS falls at 0 C while the pair's rises.
+* Under the replica, a knee device (six knee units carrying 4.3 units
+* of current) sits just below saturation, so its VDS follows the tails'
+* own saturation voltage over corners. A resistor alone moved with the
+* resistor corner and left 60 mV more tail VDS at ss_hot than at
+* ff_hot, which cost the output pair its headroom at ss_hot.
+* 144 uA each; at wake-up VB3 must charge about 12 pF of coupling caps
+xpvb1   dpvb1  pgate  vdd    vdd  sky130_fd_pr__pfet_01v8  l=0.5 w=52 nf=13
++ ad={6*4*0.29} as={7*4*0.29} pd={2*6*(4+0.29)} ps={2*7*(4+0.29)}
+xpcvb1  vb1    vcasp  dpvb1  vdd  sky130_fd_pr__pfet_01v8  l=0.5 w=68 nf=17
++ ad={8*4*0.29} as={9*4*0.29} pd={2*8*(4+0.29)} ps={2*9*(4+0.29)}
 * driver pair density, 1.5 mA in 120 um
-xdvb1  vb1  vb1  svb1  vss  sky130_fd_pr__nfet_01v8  l=0.15 w=12 nf=3
+xdvb1   vb1    vb1    svb1   vss  sky130_fd_pr__nfet_01v8  l=0.15 w=12 nf=3
 + ad={1*4*0.29} as={2*4*0.29} pd={2*1*(4+0.29)} ps={2*2*(4+0.29)}
-xrvb1  svb1  vss  vss  sky130_fd_pr__res_high_po  w=1 l=5
-xgvb1  vb1  enb  vss  vss  sky130_fd_pr__nfet_01v8  l=0.15 w=1 nf=1
+xrvb1   svb1   kvb1   vss  sky130_fd_pr__res_high_po  w=1 l=2.1
+xkvb1   kvb1   vknee  vss    vss  sky130_fd_pr__nfet_01v8  l=0.25 w=21 nf=6
++ ad={3*3.5*0.29} as={4*3.5*0.29} pd={2*3*(3.5+0.29)} ps={2*4*(3.5+0.29)}
+xgvb1   vb1    enb    vss    vss  sky130_fd_pr__nfet_01v8  l=0.15 w=1 nf=1
 + ad={1*0.29} as={1*0.29} pd={2*(1+0.29)} ps={2*(1+0.29)}
 
-xpvb3  vb3  pgate  vdd  vdd  sky130_fd_pr__pfet_01v8  l=0.5 w=36 nf=9
-+ ad={5*4*0.29} as={5*4*0.29} pd={2*5*(4+0.29)} ps={2*5*(4+0.29)}
+xpvb3   dpvb3  pgate  vdd    vdd  sky130_fd_pr__pfet_01v8  l=0.5 w=52 nf=13
++ ad={6*4*0.29} as={7*4*0.29} pd={2*6*(4+0.29)} ps={2*7*(4+0.29)}
+xpcvb3  vb3    vcasp  dpvb3  vdd  sky130_fd_pr__pfet_01v8  l=0.5 w=68 nf=17
++ ad={8*4*0.29} as={9*4*0.29} pd={2*8*(4+0.29)} ps={2*9*(4+0.29)}
 * output pair density, 1.5 mA in 72 um
-xdvb3  vb3  vb3  svb3  vss  sky130_fd_pr__nfet_01v8  l=0.15 w=7.2 nf=2
+xdvb3   vb3    vb3    svb3   vss  sky130_fd_pr__nfet_01v8  l=0.15 w=7.2 nf=2
 + ad={1*3.6*0.29} as={2*3.6*0.29} pd={2*1*(3.6+0.29)} ps={2*2*(3.6+0.29)}
-xrvb3  svb3  vss  vss  sky130_fd_pr__res_high_po  w=1 l=5
-xgvb3  vb3  enb  vss  vss  sky130_fd_pr__nfet_01v8  l=0.15 w=1 nf=1
+xrvb3   svb3   kvb3   vss  sky130_fd_pr__res_high_po  w=1 l=2.1
+xkvb3   kvb3   vknee  vss    vss  sky130_fd_pr__nfet_01v8  l=0.25 w=21 nf=6
++ ad={3*3.5*0.29} as={4*3.5*0.29} pd={2*3*(3.5+0.29)} ps={2*4*(3.5+0.29)}
+xgvb3   vb3    enb    vss    vss  sky130_fd_pr__nfet_01v8  l=0.15 w=1 nf=1
 + ad={1*0.29} as={1*0.29} pd={2*(1+0.29)} ps={2*(1+0.29)}
 
 .ends ps_bias
