@@ -36,12 +36,14 @@ end
 * ------------------------------------------------------------------
 * Tail currents and saturation margins
 * ------------------------------------------------------------------
-* margin is |VDS| above the model's own saturation voltage
+* margin is VDS above the model's own saturation voltage
 let driver_tail_ma       = 1000*@m.xdut.xdriver.xtail.msky130_fd_pr__nfet_01v8[id]
 let output_tail_ma       = 1000*@m.xdut.xoutput.xtail.msky130_fd_pr__nfet_01v8[id]
 let driver_tail_margin_v = @m.xdut.xdriver.xtail.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xdriver.xtail.msky130_fd_pr__nfet_01v8[vdsat]
 let output_tail_margin_v = @m.xdut.xoutput.xtail.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xoutput.xtail.msky130_fd_pr__nfet_01v8[vdsat]
-foreach name driver_tail_ma output_tail_ma driver_tail_margin_v output_tail_margin_v
+* the bench source is a PMOS mirror, so its current moves with VDD too
+let reference_ua         = 1e6*@m.xdut.xbias.xdref.msky130_fd_pr__nfet_01v8[id]
+foreach name driver_tail_ma output_tail_ma driver_tail_margin_v output_tail_margin_v reference_ua
   print $name
 end
 
