@@ -21,6 +21,7 @@ op
 let vb1_v           = v(xdut.vb1)
 let vb3_v           = v(xdut.vb3)
 let vtail_v         = v(xdut.vtail)
+let ibias_v         = v(ibias)
 let driver_drain_v  = (v(xdut.xdriver.dp) + v(xdut.xdriver.dn))/2
 let driver_tail_v   = v(xdut.xdriver.tail)
 let output_drain_v  = (v(xdut.xoutput.dp) + v(xdut.xoutput.dn))/2
@@ -29,7 +30,7 @@ let output_tail_v   = v(xdut.xoutput.tail)
 let driver_drain_gate_v = driver_drain_v - vb1_v
 let output_drain_gate_v = output_drain_v - vb3_v
 let supply_ma       = -1000*i(vdd)
-foreach name vb1_v vb3_v vtail_v driver_drain_v driver_tail_v output_drain_v output_tail_v driver_drain_gate_v output_drain_gate_v supply_ma
+foreach name vb1_v vb3_v vtail_v ibias_v driver_drain_v driver_tail_v output_drain_v output_tail_v driver_drain_gate_v output_drain_gate_v supply_ma
   print $name
 end
 
@@ -53,6 +54,8 @@ end
 * reference tail unit and the pair replica above it
 let reference_tail_margin_v  = @m.xdut.xbias.xdtail.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xbias.xdtail.msky130_fd_pr__nfet_01v8[vdsat]
 let tail_replica_margin_v    = @m.xdut.xbias.xrtail.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xbias.xrtail.msky130_fd_pr__nfet_01v8[vdsat]
+* the wake-up clamp beside the replica must stay off
+let tail_bypass_ua           = 1e6*@m.xdut.xbias.xbtail.msky130_fd_pr__nfet_01v8[id]
 
 * first mirror and its cascode
 let sink_margin_v            = @m.xdut.xbias.xsink.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xbias.xsink.msky130_fd_pr__nfet_01v8[vdsat]
@@ -61,7 +64,7 @@ let sink_cascode_margin_v    = @m.xdut.xbias.xcsink.msky130_fd_pr__nfet_01v8[vds
 * PMOS tail branch and its cascode
 let tail_mirror_margin_v     = abs(@m.xdut.xbias.xptail.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xbias.xptail.msky130_fd_pr__pfet_01v8[vdsat])
 let tail_cascode_margin_v    = abs(@m.xdut.xbias.xpctail.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xbias.xpctail.msky130_fd_pr__pfet_01v8[vdsat])
-foreach name reference_tail_margin_v tail_replica_margin_v sink_margin_v sink_cascode_margin_v tail_mirror_margin_v tail_cascode_margin_v
+foreach name reference_tail_margin_v tail_replica_margin_v tail_bypass_ua sink_margin_v sink_cascode_margin_v tail_mirror_margin_v tail_cascode_margin_v
   print $name
 end
 .endc

@@ -49,6 +49,7 @@ let vb3_settle_ns = 1e9*(vb3_at - 20n)
 echo "vb3_settle_ns = $&vb3_settle_ns"
 
 meas tran vtail_final find vtail at=399n
+meas tran vtail_max_v max vtail from=20n to=400n
 let level = 0.98*vtail_final
 meas tran vtail_at when vtail=$&level rise=last
 let vtail_settle_ns = 1e9*(vtail_at - 20n)

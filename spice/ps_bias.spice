@@ -16,7 +16,8 @@ xinvn   enb  en  vss  vss  sky130_fd_pr__nfet_01v8  l=0.15 w=1 nf=1
 * ------------------------------------------------------------------
 * The source PMOS is always on and the diode returns to nsrc, so with
 * EN low vcasn rests at VDD and draws nothing. The cascodes are then
-* already on when EN rises; a grounded vcasn held IBIAS open for 40 ns.
+* already on when EN rises. A grounded vcasn held the reference off for
+* tens of ns at wake-up.
 xpcasn  vcasn  vss    vdd   vdd  sky130_fd_pr__pfet_01v8  l=4 w=1 nf=1
 + ad={1*0.29} as={1*0.29} pd={2*(1+0.29)} ps={2*(1+0.29)}
 xdcasn  vcasn  vcasn  nsrc  vss  sky130_fd_pr__nfet_01v8  l=6 w=1 nf=1
@@ -46,7 +47,7 @@ xsink   dsink  ibias  nsrc   vss  sky130_fd_pr__nfet_01v8  l=1 w=80 nf=10
 + ad={5*8*0.29} as={6*8*0.29} pd={2*5*(8+0.29)} ps={2*6*(8+0.29)}
 
 * Wide-swing diode. Every PMOS unit on pgate sits under a cascode on
-* vcasp at the same VSD, about 0.2 V, so the branch ratios hold over VDD.
+* vcasp at the same small VSD, so the branch ratios hold over VDD.
 xpdio   dpdio  pgate  vdd    vdd  sky130_fd_pr__pfet_01v8  l=0.5 w=36 nf=9
 + ad={4*4*0.29} as={5*4*0.29} pd={2*4*(4+0.29)} ps={2*5*(4+0.29)}
 xpcdio  pgate  vcasp  dpdio  vdd  sky130_fd_pr__pfet_01v8  l=0.5 w=48 nf=12
@@ -120,7 +121,7 @@ xgknee  vknee   enb    vss     vss  sky130_fd_pr__nfet_01v8  l=0.15 w=1 nf=1
 * own saturation voltage over corners. A resistor alone moved with the
 * resistor corner and left 60 mV more tail VDS at ss_hot than at
 * ff_hot, which cost the output pair its headroom at ss_hot.
-* 144 uA each; at wake-up VB3 must charge about 12 pF of coupling caps
+* 144 uA each, since VB3 must charge about 12 pF of coupling caps at wake-up
 xpvb1   dpvb1  pgate  vdd    vdd  sky130_fd_pr__pfet_01v8  l=0.5 w=52 nf=13
 + ad={6*4*0.29} as={7*4*0.29} pd={2*6*(4+0.29)} ps={2*7*(4+0.29)}
 xpcvb1  vb1    vcasp  dpvb1  vdd  sky130_fd_pr__pfet_01v8  l=0.5 w=68 nf=17

@@ -12,3 +12,7 @@ Fix: each VB is now a replica of its own pair at the pair's current density
 voltage, and the replica's source sits at the same potential as the pair's,
 so body effect cancels too. The bias bench reads tail drains of 0.27 to
 0.30 V at tt, ss_cold, ss_hot and ff_hot.
+
+The 2 kohm resistor was later shortened and stood on a knee device that
+tracks the tails' saturation voltage, because its own corner spread set the
+tail VDS (see the note Tail currents that moved with the supply).

@@ -17,3 +17,7 @@ saturated because VGD stays under Vth (0.71 to 0.81 V with the source near
 
 The tightest device is the output pair at ss_hot, with 0.38 V from drain to
 source. The tails keep 0.27 V or more at every corner.
+
+The table above is the first cut's. The tails now hold 3 mA at every corner
+and sit at 0.25 to 0.29 V, and the bias bench prints the tail currents and
+margins (see the note Tail currents that moved with the supply).
