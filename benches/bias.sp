@@ -21,6 +21,7 @@ op
 let vb1_v           = v(xdut.vb1)
 let vb3_v           = v(xdut.vb3)
 let vtail_v         = v(xdut.vtail)
+let ibias_v         = v(ibias)
 let driver_drain_v  = (v(xdut.xdriver.dp) + v(xdut.xdriver.dn))/2
 let driver_tail_v   = v(xdut.xdriver.tail)
 let output_drain_v  = (v(xdut.xoutput.dp) + v(xdut.xoutput.dn))/2
@@ -29,7 +30,41 @@ let output_tail_v   = v(xdut.xoutput.tail)
 let driver_drain_gate_v = driver_drain_v - vb1_v
 let output_drain_gate_v = output_drain_v - vb3_v
 let supply_ma       = -1000*i(vdd)
-foreach name vb1_v vb3_v vtail_v driver_drain_v driver_tail_v output_drain_v output_tail_v driver_drain_gate_v output_drain_gate_v supply_ma
+foreach name vb1_v vb3_v vtail_v ibias_v driver_drain_v driver_tail_v output_drain_v output_tail_v driver_drain_gate_v output_drain_gate_v supply_ma
+  print $name
+end
+
+* ------------------------------------------------------------------
+* Tail currents and saturation margins
+* ------------------------------------------------------------------
+* margin is VDS above the model's own saturation voltage
+let driver_tail_ma       = 1000*@m.xdut.xdriver.xtail.msky130_fd_pr__nfet_01v8[id]
+let output_tail_ma       = 1000*@m.xdut.xoutput.xtail.msky130_fd_pr__nfet_01v8[id]
+let driver_tail_margin_v = @m.xdut.xdriver.xtail.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xdriver.xtail.msky130_fd_pr__nfet_01v8[vdsat]
+let output_tail_margin_v = @m.xdut.xoutput.xtail.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xoutput.xtail.msky130_fd_pr__nfet_01v8[vdsat]
+* the bench source is a PMOS mirror, so its current moves with VDD too
+let reference_ua         = 1e6*@m.xdut.xbias.xdref.msky130_fd_pr__nfet_01v8[id]
+foreach name driver_tail_ma output_tail_ma driver_tail_margin_v output_tail_margin_v reference_ua
+  print $name
+end
+
+* ------------------------------------------------------------------
+* Saturation margins inside the bias
+* ------------------------------------------------------------------
+* reference tail unit and the pair replica above it
+let reference_tail_margin_v  = @m.xdut.xbias.xdtail.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xbias.xdtail.msky130_fd_pr__nfet_01v8[vdsat]
+let tail_replica_margin_v    = @m.xdut.xbias.xrtail.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xbias.xrtail.msky130_fd_pr__nfet_01v8[vdsat]
+* the wake-up clamp beside the replica must stay off
+let tail_bypass_ua           = 1e6*@m.xdut.xbias.xbtail.msky130_fd_pr__nfet_01v8[id]
+
+* first mirror and its cascode
+let sink_margin_v            = @m.xdut.xbias.xsink.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xbias.xsink.msky130_fd_pr__nfet_01v8[vdsat]
+let sink_cascode_margin_v    = @m.xdut.xbias.xcsink.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xbias.xcsink.msky130_fd_pr__nfet_01v8[vdsat]
+
+* PMOS tail branch and its cascode
+let tail_mirror_margin_v     = abs(@m.xdut.xbias.xptail.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xbias.xptail.msky130_fd_pr__pfet_01v8[vdsat])
+let tail_cascode_margin_v    = abs(@m.xdut.xbias.xpctail.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xbias.xpctail.msky130_fd_pr__pfet_01v8[vdsat])
+foreach name reference_tail_margin_v tail_replica_margin_v tail_bypass_ua sink_margin_v sink_cascode_margin_v tail_mirror_margin_v tail_cascode_margin_v
   print $name
 end
 .endc
