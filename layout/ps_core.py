@@ -32,7 +32,8 @@ GATES         = ["d0", "d1", "d2", "d3", "ri", "rq"]
 REPLICAS      = ["rip", "rqp", "rin", "rqn"]
 REPLICA_GATES = ["ri", "rq", "ri", "rq"]
 
-CAP_GAP       = 1.2
+ROW_GAP       = 1.2
+BAND_MARGIN   = 0.5
 SWITCH_PITCH  = 3.5
 EDGE_GAP      = 0.6
 
@@ -43,6 +44,15 @@ RAIL_WIDTH    = 0.5
 STRIP_WIDTH   = 0.4
 PLATE_STRIP   = 0.5
 TAP_WIDTH     = 0.41
+GATE_GAP      = 0.3
+
+# capacitor lane, from the plate: long top-plate line, vss, long
+# bottom-plate line, vss
+LANE_DOWN     = 0.3
+LANE_VSS      = [1.0, 2.4]
+LANE_UP       = 1.7
+LANE_STRIP    = 0.4
+LANE          = 3.3
 
 # ------------------------------------------------------------------
 # Kit layers and rules
@@ -66,6 +76,7 @@ RES_PITCH     = RES_W + 2 * RES_TAP_SPACE + TAP_WIDTH
 # capm.3 and capm.4 with margin
 CAP_BOTTOM    = 0.2
 CAP_CUT_INSET = 0.2
+CAP_CUTS      = 4
 # source and drain strips as in the schematic's ad and as
 SD_WIDTH      = 0.29
 GATE_L        = 0.15
@@ -82,12 +93,16 @@ class Drawing:
         self.cell = self.layout.create_cell(name)
         self.index = {key: self.layout.layer(*pair) for key, pair in LAYERS.items()}
         self.axis = None
+        self.yaxis = None
 
     def box(self, layer, x1, y1, x2, y2):
         x1, x2 = snap(x1), snap(x2)
         if self.axis is not None:
             x1, x2 = 2 * self.axis - x1, 2 * self.axis - x2
-        box = db.DBox(min(x1, x2), snap(min(y1, y2)), max(x1, x2), snap(max(y1, y2)))
+        y1, y2 = snap(y1), snap(y2)
+        if self.yaxis is not None:
+            y1, y2 = 2 * self.yaxis - y1, 2 * self.yaxis - y2
+        box = db.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2))
         self.cell.shapes(self.index[layer]).insert(box)
         return box
 
@@ -156,11 +171,11 @@ def resistor(d, x, y):
 
 
 # ------------------------------------------------------------------
-# cap_mim_m3_1 centred on (x, y), top plate contacted along its foot
+# cap_mim_m3_1 centred on (x, y), top plate contacted at one corner
 # ------------------------------------------------------------------
 # Magic counts met4 over the plate as met4 to met3 coupling, though capm
-# lies between them, and adds 4 fF to a 92 fF unit. One row of via3 under
-# a narrow met4 strip keeps that out of the extracted netlist.
+# lies between them, and adds 4 fF to a 92 fF unit. Four via3 cuts in the
+# lower right corner under a small met4 pad keep that to 0.3 fF a unit.
 def capacitor(d, x, y, side):
     """Returns the capm box."""
     left, low = snap(x - side / 2), snap(y - side / 2)
@@ -168,8 +183,9 @@ def capacitor(d, x, y, side):
     d.box("capm", left, low, right, high)
     d.box("met3", left - CAP_BOTTOM, low - CAP_BOTTOM, right + CAP_BOTTOM, high + CAP_BOTTOM)
     foot = low + CAP_CUT_INSET
-    d.cuts("via3", left + CAP_CUT_INSET, foot, right - CAP_CUT_INSET, foot + 0.2, 0.2, 0.2)
-    d.box("met4", left + 0.1, foot - 0.1, right - 0.1, foot + 0.3)
+    end = right - CAP_CUT_INSET
+    d.cuts("via3", end - CAP_CUTS * 0.4 + 0.2, foot, end, foot + 0.2, 0.2, 0.2)
+    d.box("met4", end - CAP_CUTS * 0.4 + 0.1, foot - 0.1, end + 0.1, foot + 0.3)
     return db.DBox(left, low, right, high)
 
 
@@ -248,16 +264,17 @@ def tap_grid(d, lefts, y1, y2):
 # Buses of met2 tracks with a vss shield beside every track
 # ------------------------------------------------------------------
 class Bus:
-    def __init__(self, d, top, nets, x1, x2):
+    def __init__(self, d, top, nets, x1, x2, shielded=True):
         self.nets, self.slots, self.shields = nets, [], []
         y = top
-        for net in nets:
-            self.shields.append((y - SHIELD_WIDTH, y))
-            y -= SHIELD_WIDTH + TRACK_GAP
+        for i, net in enumerate(nets):
+            if shielded or i == 0:
+                self.shields.append((y - SHIELD_WIDTH, y))
+                y -= SHIELD_WIDTH + TRACK_GAP
             self.slots.append((y - SIGNAL_WIDTH, y))
             if net == "vss":
                 self.shields.append(self.slots[-1])
-            y -= SIGNAL_WIDTH + TRACK_GAP
+            y -= SIGNAL_WIDTH + (TRACK_GAP if shielded or i == len(nets) - 1 else GATE_GAP)
         self.shields.append((y - SHIELD_WIDTH, y))
         self.top, self.bottom = top, y - SHIELD_WIDTH
         self.first, self.last = self.slots[0][1], self.slots[-1][0]
@@ -269,13 +286,13 @@ class Bus:
         return self.slots[self.nets.index(net)] if net != "vss" else self.shields[spare]
 
 
-def rail(d, x, top, bottom, buses, metal="met1"):
+def rail(d, x, top, bottom, buses, metal="met1", width=RAIL_WIDTH):
     """A vertical vss line tied to every shield it crosses."""
-    d.box(metal, x, bottom, x + RAIL_WIDTH, top)
+    d.box(metal, x, bottom, x + width, top)
     for bus in buses:
         for low, high in bus.shields:
             if bottom <= low and high <= top:
-                (via1 if metal == "met1" else via2)(d, x, low, x + RAIL_WIDTH, high)
+                (via1 if metal == "met1" else via2)(d, x, low, x + width, high)
 
 
 def strip(d, x, top, bottom, bus, net, width=STRIP_WIDTH, spare=-1):
@@ -288,22 +305,45 @@ def strip(d, x, top, bottom, bus, net, width=STRIP_WIDTH, spare=-1):
 # ------------------------------------------------------------------
 # Core
 # ------------------------------------------------------------------
+def landing(d, x1, x2, low, high):
+    """met4 down to a met2 line through a met3 pad of legal area."""
+    d.box("met3", x1, low - 0.15, x2, high + 0.15)
+    via2(d, x1, low, x2, high)
+    via3(d, x1, low - 0.15, x2, high + 0.15)
+
+
+def lane_line(d, x, top, bottom, above, below, phase, direction):
+    """A met4 line in a capacitor lane. A vss line is tied to the second
+    vss line of each bus, which lies far enough from the plates for its
+    met3 pad; a signal line ends on its track."""
+    x1, x2 = x, x + LANE_STRIP
+    if phase is None:
+        top, bottom = sorted(above.shields)[1], sorted(below.shields)[-2]
+        landing(d, x1, x2, *top)
+        landing(d, x1, x2, *bottom)
+        d.box("met4", x1, top[1] + 0.15, x2, bottom[0] - 0.15)
+    elif direction < 0:
+        low, high = below.slots[phase]
+        landing(d, x1, x2, low, high)
+        d.box("met4", x1, top, x2, low - 0.15)
+    else:
+        low, high = above.slots[phase]
+        landing(d, x1, x2, low, high)
+        d.box("met4", x1, bottom, x2, high + 0.15)
+
+
 def core():
     d = Drawing("ps_core")
     big = max(CAP_SIDE)
-    cap_pitch = snap(big + 2 * CAP_BOTTOM + CAP_GAP)
-    cap_group = 4 * cap_pitch - CAP_GAP
+    slot = snap(big + 2 * CAP_BOTTOM)
+    cap_pitch = slot + LANE
     res_block = 2 * (TAP_WIDTH + RES_TAP_SPACE) + 7 * RES_PITCH + RES_W
-    width = 2 * (RAIL_WIDTH + EDGE_GAP) + 2 * cap_group + 2 * EDGE_GAP + res_block
+    x_slots = [RAIL_WIDTH + EDGE_GAP + c * cap_pitch for c in range(4)]
+    x_res_block = x_slots[-1] + cap_pitch + EDGE_GAP
+    width = x_res_block + res_block + EDGE_GAP + RAIL_WIDTH
     res_end = RES_L / 2 + RES_HEAD
-    band = 2 * (res_end + RES_TAP_SPACE + TAP_WIDTH + 0.3)
-
-    # columns, left to right
-    x_res_block = RAIL_WIDTH + EDGE_GAP + cap_group + EDGE_GAP
+    res_band = 2 * (res_end + RES_TAP_SPACE + TAP_WIDTH + 0.3)
     x_res = [x_res_block + TAP_WIDTH + RES_TAP_SPACE + RES_W / 2 + j * RES_PITCH for j in range(8)]
-    x_left_caps = RAIL_WIDTH + EDGE_GAP + big / 2 + CAP_BOTTOM
-    x_caps = [x_left_caps + c * cap_pitch for c in range(4)]
-    x_caps += [width - x for x in reversed(x_caps)]
 
     # filter buses and bands, top down
     names = [INPUTS] + [[stage + "_" + phase if stage else phase for phase in PHASES] for stage in STAGES]
@@ -314,6 +354,7 @@ def core():
         buses.append(bus)
         y = bus.bottom
         if k < 3:
+            band = max(res_band, 2 * (CAP_SIDE[k] + 2 * CAP_BOTTOM + BAND_MARGIN) + ROW_GAP)
             centres.append(y - band / 2)
             y -= band
 
@@ -341,75 +382,121 @@ def core():
         ring = res_end + RES_TAP_SPACE + TAP_WIDTH
         tap_grid(d, taps, yc - ring, yc + ring)
 
-    # capacitor columns; the right group mirrors the left
-    for c, x in enumerate(x_caps):
-        phase = COLUMNS[c]
-        mirror = -1 if c < 4 else 1
-        for k, yc in enumerate(centres):
-            plate = capacitor(d, x, yc, CAP_SIDE[k])
-            outer = plate.left - CAP_BOTTOM if c < 4 else plate.right + CAP_BOTTOM
-            inner = outer - mirror * PLATE_STRIP
-            above = buses[k]
-            d.box("met3", outer, plate.top + CAP_BOTTOM, inner, above.first)
-            low, high = above.slots[(phase + 1) % 4]
-            via2(d, min(outer, inner), low, max(outer, inner), high)
+    # Capacitors, 2 x 4 a stage: phases 0 1 2 3 over 3 2 1 0. The long
+    # line of each row passes the other row on met4 in the lane to the
+    # right of its column, between vss lines, because unrelated met3 must
+    # keep 1.34 um from a plate.
+    for k, yc in enumerate(centres):
+        above, below = buses[k], buses[k + 1]
+        side = CAP_SIDE[k]
+        for c, x_slot in enumerate(x_slots):
+            lane = x_slot + slot
+            x = lane - CAP_BOTTOM - side / 2
+            for offset in LANE_VSS:
+                lane_line(d, lane + offset, None, None, above, below, None, 0)
+            for row, phase in ((1, c), (-1, 3 - c)):
+                y = yc + row * (ROW_GAP / 2 + CAP_BOTTOM + side / 2)
+                plate = capacitor(d, x, y, side)
+                foot = plate.bottom + CAP_CUT_INSET
+                if row == 1:
+                    # bottom plate straight up, top plate out to the lane
+                    low, high = above.slots[(phase + 1) % 4]
+                    x1 = plate.left - CAP_BOTTOM
+                    d.box("met3", x1, plate.top + CAP_BOTTOM, x1 + PLATE_STRIP, high)
+                    via2(d, x1, low, x1 + PLATE_STRIP, high)
+                    d.box("met4", plate.right - 0.3, foot - 0.1, lane + LANE_DOWN + LANE_STRIP, foot + 0.3)
+                    lane_line(d, lane + LANE_DOWN, foot + 0.3, None, above, below, phase, -1)
+                else:
+                    # bottom plate out to the lane, top plate straight down
+                    x2 = lane + LANE_UP + LANE_STRIP
+                    link = plate.top + CAP_BOTTOM
+                    d.box("met3", plate.right, link - PLATE_STRIP, x2, link)
+                    via3(d, x2 - LANE_STRIP, link - PLATE_STRIP, x2, link)
+                    lane_line(d, lane + LANE_UP, None, link - PLATE_STRIP, above, below, (phase + 1) % 4, 1)
+                    x2 = plate.right - 0.1
+                    low, high = below.slots[phase]
+                    d.box("met4", x2 - PLATE_STRIP, foot + 0.3, x2, low - 0.15)
+                    landing(d, x2 - PLATE_STRIP, x2, low, high)
 
-            edge = plate.right - 0.1 if c < 4 else plate.left + 0.1
-            below = buses[k + 1]
-            d.box("met4", edge, plate.bottom + CAP_CUT_INSET + 0.3, edge + mirror * PLATE_STRIP, below.last)
-            low, high = below.slots[phase]
-            x1, x2 = sorted((edge, edge + mirror * PLATE_STRIP))
-            d.box("met3", x1, low - 0.05, x2, high + 0.05)
-            via2(d, x1, low, x2, high)
-            via3(d, x1, low - 0.05, x2, high + 0.05)
-
-    # switch row below the filter outputs, the right half mirrored
+    # Switch rows, right-aligned under the filter. The upper row holds the
+    # main and replica switches, the lower row the dummies, mirrored about
+    # the drain bus so that every drain line sees the same.
     outputs = buses[3]
+    finger = SWITCH_W / SWITCH_NF
+    diff_width = SWITCH_NF * (SD_WIDTH + GATE_L) + SD_WIDTH
+    count = 12
+    right = width
+    left = right - 2 * (RAIL_WIDTH + EDGE_GAP) - (count + 0.5) * SWITCH_PITCH
     tap_top = outputs.bottom - 0.4
     tap_bottom = tap_top - TAP_WIDTH
     diff_top = tap_bottom - 0.7
-    diff_bottom = diff_top - SWITCH_W / SWITCH_NF
-    drains = Bus(d, diff_bottom - 1.75, DRAINS, 0, width)
-    gates = Bus(d, drains.bottom - TRACK_GAP, GATES, 0, width)
-    cells = []
+    diff_bottom = diff_top - finger
+    gates = Bus(d, diff_bottom - 1.75, GATES, left, right, shielded=False)
+    drains = Bus(d, gates.bottom + SHIELD_WIDTH, DRAINS, left, right)
+    axis = snap((drains.top + drains.bottom) / 2)
+    spares = Bus(d, 2 * axis - gates.bottom, ["vss"] * len(GATES), left, right, shielded=False)
+    floor = 2 * axis - outputs.bottom
+    d.box("met2", left, floor - SHIELD_WIDTH, right, floor)
+
+    upper, lower = [], []
     for p, phase in enumerate(PHASES):
         group = [("mp", GATES[p], phase), ("mn", GATES[(p + 2) % 4], phase), (REPLICAS[p], REPLICA_GATES[p], phase)]
-        group += 3 * [(REPLICAS[p], "vss", "vss")]
-        cells += group if p < 2 else group[::-1]
-    diff_width = SWITCH_NF * (SD_WIDTH + GATE_L) + SD_WIDTH
-    centres_x = [width / 2 + (i - (len(cells) - 1) / 2) * SWITCH_PITCH for i in range(len(cells))]
-    tap_strip(d, centres_x[0] - 2.5, tap_bottom, centres_x[-1] + 2.5, tap_top)
-    for i, (drain, gate, source) in enumerate(cells):
-        xc = snap(centres_x[i])
-        x = xc - diff_width / 2
-        d.axis = xc if i >= len(cells) // 2 else None
-        switch(d, x, diff_bottom)
-        strip(d, xc, outputs.first, diff_top + 0.2, outputs, source)
-        strip(d, xc, diff_bottom - 1.05, drains.last, drains, drain)
-        strip(d, x - 0.515, diff_bottom - 0.55, gates.last, gates, gate, width=0.29, spare=0)
-        low, high = outputs.shields[-1]
-        d.box("met1", x - 0.75, tap_bottom + 0.05, x - 0.35, high)
-        d.cuts("mcon", x - 0.75, tap_bottom + 0.04, x - 0.35, tap_top - 0.04, 0.17, 0.19)
-        via1(d, x - 0.75, low, x - 0.35, high)
-        d.axis = None
+        upper += group if p < 2 else group[::-1]
+        lower += 3 * [(REPLICAS[p], "vss", "vss")]
+    # the lower row is offset by half a pitch, so that the drain lines of
+    # the two rows pass each other in the drain bus
+    for cells, mirror, shift in ((upper, None, -0.25), (lower, axis, 0.25)):
+        centres_x = [(left + right) / 2 + (i - (count - 1) / 2 + shift) * SWITCH_PITCH for i in range(count)]
+        d.yaxis = mirror
+        tap_strip(d, centres_x[0] - 2.5, tap_bottom, centres_x[-1] + 2.5, tap_top)
+        for i, (drain, gate, source) in enumerate(cells):
+            xc = snap(centres_x[i])
+            x = xc - diff_width / 2
+            d.axis = xc if i >= count // 2 else None
+            switch(d, x, diff_bottom)
+            if source == "vss":
+                low, high = outputs.shields[-1]
+                d.box("met1", xc - STRIP_WIDTH / 2, diff_top + 0.2, xc + STRIP_WIDTH / 2, high)
+                via1(d, xc - STRIP_WIDTH / 2, low, xc + STRIP_WIDTH / 2, high)
+            else:
+                strip(d, xc, outputs.first, diff_top + 0.2, outputs, source)
+            # a mirrored track is the bus's mirrored slot
+            if mirror is not None:
+                drain = DRAINS[len(DRAINS) - 1 - DRAINS.index(drain)]
+            strip(d, xc, diff_bottom - 1.05, drains.last, drains, drain)
+            strip(d, x - 0.515, diff_bottom - 0.55, gates.last, gates, gate if mirror is None else GATES[0],
+                  width=0.29, spare=0)
+            low, high = outputs.shields[-1]
+            d.box("met1", x - 0.75, tap_bottom + 0.05, x - 0.35, high)
+            d.cuts("mcon", x - 0.75, tap_bottom + 0.04, x - 0.35, tap_top - 0.04, 0.17, 0.19)
+            via1(d, x - 0.75, low, x - 0.35, high)
+            d.axis = None
+    d.yaxis = None
 
     # vss rails at both ends and over every resistor tap, so that each
     # resistor strip has a rail on either side, on met3 too where the
     # last segment runs
-    for left in taps:
-        rail(d, left + TAP_WIDTH / 2 - RAIL_WIDTH / 2, 0, buses[3].top, buses)
-        rail(d, left + TAP_WIDTH / 2 - RAIL_WIDTH / 2, centres[2] - RES_L / 2, buses[3].bottom - 0.1, buses, "met3")
-    for x in (0, width - RAIL_WIDTH):
-        rail(d, x, 0, gates.bottom, buses + [drains, gates])
+    for tap in taps:
+        rail(d, tap + TAP_WIDTH / 2 - RAIL_WIDTH / 2, 0, buses[3].top, buses)
+        rail(d, tap + TAP_WIDTH / 2 - RAIL_WIDTH / 2, centres[2] - RES_L / 2, buses[3].bottom - 0.1, buses, "met3")
+    rail(d, 0, 0, outputs.bottom, buses)
+    rail(d, left, outputs.bottom + SHIELD_WIDTH, floor - SHIELD_WIDTH, [outputs, gates, drains, spares])
+    d.box("met1", left, floor - SHIELD_WIDTH, left + RAIL_WIDTH, floor)
+    via1(d, left, floor - SHIELD_WIDTH, left + RAIL_WIDTH, floor)
+    rail(d, width - RAIL_WIDTH, 0, floor - SHIELD_WIDTH, buses + [gates, drains, spares])
+    via1(d, width - RAIL_WIDTH, floor - SHIELD_WIDTH, width, floor)
+    d.box("met1", width - RAIL_WIDTH, floor - SHIELD_WIDTH, width, floor)
 
     # ports: inputs and gates on the left, outputs on the right
     for net in ("fp", "fn"):
         low, high = buses[0].at(net)
         d.pin("met2", net, 0, low, 0.4, high)
     for net in GATES:
-        d.pin("met2", net, 0, gates.at(net)[0], 0.4, gates.at(net)[1])
+        low, high = gates.at(net)
+        d.pin("met2", net, left, low, left + 0.4, high)
     for net in DRAINS:
-        d.pin("met2", net, width - 0.4, drains.at(net)[0], width, drains.at(net)[1])
+        low, high = drains.at(net)
+        d.pin("met2", net, width - 0.4, low, width, high)
     d.pin("met1", "vss", 0, -1.0, RAIL_WIDTH, 0)
     return d
 
