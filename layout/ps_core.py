@@ -32,8 +32,7 @@ GATES         = ["d0", "d1", "d2", "d3", "ri", "rq"]
 REPLICAS      = ["rip", "rqp", "rin", "rqn"]
 REPLICA_GATES = ["ri", "rq", "ri", "rq"]
 
-ROW_GAP       = 1.2
-BAND_MARGIN   = 0.5
+CAP_GAP       = 1.2
 SWITCH_PITCH  = 3.5
 EDGE_GAP      = 0.6
 
@@ -176,14 +175,15 @@ def resistor(d, x, y):
 # Magic counts met4 over the plate as met4 to met3 coupling, though capm
 # lies between them, and adds 4 fF to a 92 fF unit. Four via3 cuts in the
 # lower right corner under a small met4 pad keep that to 0.3 fF a unit.
-def capacitor(d, x, y, side):
-    """Returns the capm box."""
+def capacitor(d, x, y, side, mirror=-1):
+    """Returns the capm box; the contact sits in the corner on the side
+    away from the mirror axis."""
     left, low = snap(x - side / 2), snap(y - side / 2)
     right, high = left + side, low + side
     d.box("capm", left, low, right, high)
     d.box("met3", left - CAP_BOTTOM, low - CAP_BOTTOM, right + CAP_BOTTOM, high + CAP_BOTTOM)
     foot = low + CAP_CUT_INSET
-    end = right - CAP_CUT_INSET
+    end = right - CAP_CUT_INSET if mirror < 0 else left + CAP_CUT_INSET + CAP_CUTS * 0.4 - 0.2
     d.cuts("via3", end - CAP_CUTS * 0.4 + 0.2, foot, end, foot + 0.2, 0.2, 0.2)
     d.box("met4", end - CAP_CUTS * 0.4 + 0.1, foot - 0.1, end + 0.1, foot + 0.3)
     return db.DBox(left, low, right, high)
@@ -335,15 +335,19 @@ def lane_line(d, x, top, bottom, above, below, phase, direction):
 def core():
     d = Drawing("ps_core")
     big = max(CAP_SIDE)
-    slot = snap(big + 2 * CAP_BOTTOM)
-    cap_pitch = slot + LANE
+    cap_pitch = snap(big + 2 * CAP_BOTTOM + CAP_GAP)
+    cap_group = 4 * cap_pitch - CAP_GAP
     res_block = 2 * (TAP_WIDTH + RES_TAP_SPACE) + 7 * RES_PITCH + RES_W
-    x_slots = [RAIL_WIDTH + EDGE_GAP + c * cap_pitch for c in range(4)]
-    x_res_block = x_slots[-1] + cap_pitch + EDGE_GAP
-    width = x_res_block + res_block + EDGE_GAP + RAIL_WIDTH
+    width = 2 * (RAIL_WIDTH + EDGE_GAP) + 2 * cap_group + 2 * EDGE_GAP + res_block
     res_end = RES_L / 2 + RES_HEAD
-    res_band = 2 * (res_end + RES_TAP_SPACE + TAP_WIDTH + 0.3)
+    band = 2 * (res_end + RES_TAP_SPACE + TAP_WIDTH + 0.3)
+
+    # columns, left to right
+    x_res_block = RAIL_WIDTH + EDGE_GAP + cap_group + EDGE_GAP
     x_res = [x_res_block + TAP_WIDTH + RES_TAP_SPACE + RES_W / 2 + j * RES_PITCH for j in range(8)]
+    x_left_caps = RAIL_WIDTH + EDGE_GAP + big / 2 + CAP_BOTTOM
+    x_caps = [x_left_caps + c * cap_pitch for c in range(4)]
+    x_caps += [width - x for x in reversed(x_caps)]
 
     # filter buses and bands, top down
     names = [INPUTS] + [[stage + "_" + phase if stage else phase for phase in PHASES] for stage in STAGES]
@@ -354,7 +358,6 @@ def core():
         buses.append(bus)
         y = bus.bottom
         if k < 3:
-            band = max(res_band, 2 * (CAP_SIDE[k] + 2 * CAP_BOTTOM + BAND_MARGIN) + ROW_GAP)
             centres.append(y - band / 2)
             y -= band
 
@@ -382,41 +385,24 @@ def core():
         ring = res_end + RES_TAP_SPACE + TAP_WIDTH
         tap_grid(d, taps, yc - ring, yc + ring)
 
-    # Capacitors, 2 x 4 a stage: phases 0 1 2 3 over 3 2 1 0. The long
-    # line of each row passes the other row on met4 in the lane to the
-    # right of its column, between vss lines, because unrelated met3 must
-    # keep 1.34 um from a plate.
-    for k, yc in enumerate(centres):
-        above, below = buses[k], buses[k + 1]
-        side = CAP_SIDE[k]
-        for c, x_slot in enumerate(x_slots):
-            lane = x_slot + slot
-            x = lane - CAP_BOTTOM - side / 2
-            for offset in LANE_VSS:
-                lane_line(d, lane + offset, None, None, above, below, None, 0)
-            for row, phase in ((1, c), (-1, 3 - c)):
-                y = yc + row * (ROW_GAP / 2 + CAP_BOTTOM + side / 2)
-                plate = capacitor(d, x, y, side)
-                foot = plate.bottom + CAP_CUT_INSET
-                if row == 1:
-                    # bottom plate straight up, top plate out to the lane
-                    low, high = above.slots[(phase + 1) % 4]
-                    x1 = plate.left - CAP_BOTTOM
-                    d.box("met3", x1, plate.top + CAP_BOTTOM, x1 + PLATE_STRIP, high)
-                    via2(d, x1, low, x1 + PLATE_STRIP, high)
-                    d.box("met4", plate.right - 0.3, foot - 0.1, lane + LANE_DOWN + LANE_STRIP, foot + 0.3)
-                    lane_line(d, lane + LANE_DOWN, foot + 0.3, None, above, below, phase, -1)
-                else:
-                    # bottom plate out to the lane, top plate straight down
-                    x2 = lane + LANE_UP + LANE_STRIP
-                    link = plate.top + CAP_BOTTOM
-                    d.box("met3", plate.right, link - PLATE_STRIP, x2, link)
-                    via3(d, x2 - LANE_STRIP, link - PLATE_STRIP, x2, link)
-                    lane_line(d, lane + LANE_UP, None, link - PLATE_STRIP, above, below, (phase + 1) % 4, 1)
-                    x2 = plate.right - 0.1
-                    low, high = below.slots[phase]
-                    d.box("met4", x2 - PLATE_STRIP, foot + 0.3, x2, low - 0.15)
-                    landing(d, x2 - PLATE_STRIP, x2, low, high)
+    # capacitor columns; the right group mirrors the left
+    for c, x in enumerate(x_caps):
+        phase = COLUMNS[c]
+        mirror = -1 if c < 4 else 1
+        for k, yc in enumerate(centres):
+            above, below = buses[k], buses[k + 1]
+            plate = capacitor(d, x, yc, CAP_SIDE[k], mirror)
+            outer = plate.left - CAP_BOTTOM if c < 4 else plate.right + CAP_BOTTOM
+            inner = outer - mirror * PLATE_STRIP
+            low, high = above.slots[(phase + 1) % 4]
+            d.box("met3", outer, plate.top + CAP_BOTTOM, inner, high)
+            via2(d, min(outer, inner), low, max(outer, inner), high)
+
+            edge = plate.right - 0.1 if c < 4 else plate.left + 0.1
+            x1, x2 = sorted((edge, edge + mirror * PLATE_STRIP))
+            low, high = below.slots[phase]
+            d.box("met4", x1, plate.bottom + CAP_CUT_INSET + 0.3, x2, low - 0.15)
+            landing(d, x1, x2, low, high)
 
     # Switch rows, right-aligned under the filter. The upper row holds the
     # main and replica switches, the lower row the dummies, mirrored about
