@@ -36,14 +36,18 @@ CAP_GAP       = 1.2
 SWITCH_PITCH  = 3.5
 EDGE_GAP      = 0.6
 
-SIGNAL_WIDTH  = 0.4
+SIGNAL_WIDTH  = 0.3
 SHIELD_WIDTH  = 0.3
 TRACK_GAP     = 0.6
+FILTER_GAP    = 1.0
 RAIL_WIDTH    = 0.5
 STRIP_WIDTH   = 0.4
 PLATE_STRIP   = 0.5
 TAP_WIDTH     = 0.41
 GATE_GAP      = 0.3
+# a line that ends on a via runs this far past it
+VIA_END       = 0.1
+# a line that ends on a via runs this far past it
 
 # capacitor lane, from the plate: long top-plate line, vss, long
 # bottom-plate line, vss
@@ -264,19 +268,23 @@ def tap_grid(d, lefts, y1, y2):
 # Buses of met2 tracks with a vss shield beside every track
 # ------------------------------------------------------------------
 class Bus:
-    def __init__(self, d, top, nets, x1, x2, shielded=True):
+    def __init__(self, d, top, nets, x1, x2, shielded=True, gap=TRACK_GAP, edges=(True, True)):
         self.nets, self.slots, self.shields = nets, [], []
         y = top
         for i, net in enumerate(nets):
-            if shielded or i == 0:
+            if shielded or (i == 0 and edges[0]):
                 self.shields.append((y - SHIELD_WIDTH, y))
-                y -= SHIELD_WIDTH + TRACK_GAP
+                y -= SHIELD_WIDTH + gap
             self.slots.append((y - SIGNAL_WIDTH, y))
             if net == "vss":
                 self.shields.append(self.slots[-1])
-            y -= SIGNAL_WIDTH + (TRACK_GAP if shielded or i == len(nets) - 1 else GATE_GAP)
-        self.shields.append((y - SHIELD_WIDTH, y))
-        self.top, self.bottom = top, y - SHIELD_WIDTH
+            y -= SIGNAL_WIDTH + (gap if shielded or i == len(nets) - 1 else GATE_GAP)
+        if edges[1]:
+            self.shields.append((y - SHIELD_WIDTH, y))
+            y -= SHIELD_WIDTH
+        else:
+            y += gap
+        self.top, self.bottom = top, y
         self.first, self.last = self.slots[0][1], self.slots[-1][0]
         for low, high in self.shields + self.slots:
             d.box("met2", x1, low, x2, high)
@@ -354,7 +362,7 @@ def core():
     buses, centres = [], []
     y = 0.0
     for k, nets in enumerate(names):
-        bus = Bus(d, y, nets, 0, width)
+        bus = Bus(d, y, nets, 0, width, gap=FILTER_GAP)
         buses.append(bus)
         y = bus.bottom
         if k < 3:
@@ -377,7 +385,7 @@ def core():
         d.box("met2", pad_bottom.left, pad_bottom.bottom, pad_bottom.right, pad_bottom.top)
         via2(d, pad_bottom.left, pad_bottom.bottom, pad_bottom.right, pad_bottom.top)
         d.box("met3", pad_bottom.left, pad_bottom.bottom, pad_bottom.right, pad_bottom.top)
-        d.box("met3", x - PLATE_STRIP / 2, pad_bottom.bottom, x + PLATE_STRIP / 2, buses[3].last)
+        d.box("met3", x - PLATE_STRIP / 2, pad_bottom.bottom, x + PLATE_STRIP / 2, buses[3].last - VIA_END)
         low, high = buses[3].slots[phase]
         via2(d, x - PLATE_STRIP / 2, low, x + PLATE_STRIP / 2, high)
     taps = [x - RES_W / 2 - RES_TAP_SPACE - TAP_WIDTH for x in x_res] + [x_res[-1] + RES_W / 2 + RES_TAP_SPACE]
@@ -395,7 +403,7 @@ def core():
             outer = plate.left - CAP_BOTTOM if c < 4 else plate.right + CAP_BOTTOM
             inner = outer - mirror * PLATE_STRIP
             low, high = above.slots[(phase + 1) % 4]
-            d.box("met3", outer, plate.top + CAP_BOTTOM, inner, high)
+            d.box("met3", outer, plate.top + CAP_BOTTOM, inner, high + VIA_END)
             via2(d, min(outer, inner), low, max(outer, inner), high)
 
             edge = plate.right - 0.1 if c < 4 else plate.left + 0.1
@@ -417,10 +425,10 @@ def core():
     tap_bottom = tap_top - TAP_WIDTH
     diff_top = tap_bottom - 0.7
     diff_bottom = diff_top - finger
-    gates = Bus(d, diff_bottom - 1.75, GATES, left, right, shielded=False)
+    gates = Bus(d, diff_bottom - 1.75, GATES, left, right, shielded=False, edges=(False, True))
     drains = Bus(d, gates.bottom + SHIELD_WIDTH, DRAINS, left, right)
     axis = snap((drains.top + drains.bottom) / 2)
-    spares = Bus(d, 2 * axis - gates.bottom, ["vss"] * len(GATES), left, right, shielded=False)
+    spares = Bus(d, 2 * axis - gates.bottom, ["vss"] * len(GATES), left, right, shielded=False, edges=(True, False))
     floor = 2 * axis - outputs.bottom
     d.box("met2", left, floor - SHIELD_WIDTH, right, floor)
 
@@ -429,6 +437,33 @@ def core():
         group = [("mp", GATES[p], phase), ("mn", GATES[(p + 2) % 4], phase), (REPLICAS[p], REPLICA_GATES[p], phase)]
         upper += group if p < 2 else group[::-1]
         lower += 3 * [(REPLICAS[p], "vss", "vss")]
+
+    # Each drain line ends on its own track and runs on by a stub, within
+    # the bus, that brings every drain net to the same total length there.
+    def depth(index):
+        return drains.top - drains.slots[index][0]
+
+    def room(index):
+        return drains.slots[index][0] - drains.last
+
+    rows = {}
+    for net in DRAINS:
+        index = DRAINS.index(net)
+        mirrored = len(DRAINS) - 1 - index
+        rows[net] = [(sum(1 for cell in upper if cell[0] == net), depth(index), room(index)),
+                     (sum(1 for cell in lower if cell[0] == net), depth(mirrored), room(mirrored))]
+    target = max(sum(count * length for count, length, _ in found) for found in rows.values())
+    stubs = {}
+    for net, found in rows.items():
+        extra = target - sum(count * length for count, length, _ in found)
+        share = extra / sum(count for count, _, _ in found)
+        tight = min(range(2), key=lambda row: found[row][2] if found[row][0] else 1e9)
+        other = 1 - tight
+        stubs[(net, tight)] = min(share, found[tight][2])
+        if found[other][0]:
+            stubs[(net, other)] = (extra - found[tight][0] * stubs[(net, tight)]) / found[other][0]
+            assert stubs[(net, other)] <= found[other][2] + 1e-6, net
+
     # the lower row is offset by half a pitch, so that the drain lines of
     # the two rows pass each other in the drain bus
     for cells, mirror, shift in ((upper, None, -0.25), (lower, axis, 0.25)):
@@ -447,10 +482,11 @@ def core():
             else:
                 strip(d, xc, outputs.first, diff_top + 0.2, outputs, source)
             # a mirrored track is the bus's mirrored slot
+            stub = stubs[(drain, 0 if mirror is None else 1)]
             if mirror is not None:
                 drain = DRAINS[len(DRAINS) - 1 - DRAINS.index(drain)]
-            strip(d, xc, diff_bottom - 1.05, drains.last, drains, drain)
-            strip(d, x - 0.515, diff_bottom - 0.55, gates.last, gates, gate if mirror is None else GATES[0],
+            strip(d, xc, diff_bottom - 1.05, drains.at(drain)[0] - stub, drains, drain)
+            strip(d, x - 0.515, diff_bottom - 0.55, gates.last - VIA_END, gates, gate if mirror is None else GATES[0],
                   width=0.29, spare=0)
             low, high = outputs.shields[-1]
             d.box("met1", x - 0.75, tap_bottom + 0.05, x - 0.35, high)
