@@ -38,7 +38,7 @@ EDGE_GAP      = 0.6
 
 SIGNAL_WIDTH  = 0.3
 SHIELD_WIDTH  = 0.3
-TRACK_GAP     = 0.6
+TRACK_GAP     = 0.8
 FILTER_GAP    = 1.0
 RAIL_WIDTH    = 0.5
 STRIP_WIDTH   = 0.4
@@ -464,6 +464,11 @@ def core():
             stubs[(net, other)] = (extra - found[tight][0] * stubs[(net, tight)]) / found[other][0]
             assert stubs[(net, other)] <= found[other][2] + 1e-6, net
 
+    # A source line ends on its track. Two plate lines come down to each
+    # output and three source lines come up, so a deeper track gets a
+    # longer source line, to the same total for every output.
+    lift = {phase: (outputs.slots[0][0] - outputs.slots[p][0]) * 2 / 3 for p, phase in enumerate(PHASES)}
+
     # the lower row is offset by half a pitch, so that the drain lines of
     # the two rows pass each other in the drain bus
     for cells, mirror, shift in ((upper, None, -0.25), (lower, axis, 0.25)):
@@ -480,7 +485,7 @@ def core():
                 d.box("met1", xc - STRIP_WIDTH / 2, diff_top + 0.2, xc + STRIP_WIDTH / 2, high)
                 via1(d, xc - STRIP_WIDTH / 2, low, xc + STRIP_WIDTH / 2, high)
             else:
-                strip(d, xc, outputs.first, diff_top + 0.2, outputs, source)
+                strip(d, xc, outputs.at(source)[1] + VIA_END + lift[source], diff_top + 0.2, outputs, source)
             # a mirrored track is the bus's mirrored slot
             stub = stubs[(drain, 0 if mirror is None else 1)]
             if mirror is not None:
@@ -499,7 +504,9 @@ def core():
     # resistor strip has a rail on either side, on met3 too where the
     # last segment runs
     for tap in taps:
-        rail(d, tap + TAP_WIDTH / 2 - RAIL_WIDTH / 2, 0, buses[3].top, buses)
+        for k in range(3):
+            rail(d, tap + TAP_WIDTH / 2 - RAIL_WIDTH / 2, buses[k].bottom + SHIELD_WIDTH,
+                 buses[k + 1].top - SHIELD_WIDTH, buses)
         rail(d, tap + TAP_WIDTH / 2 - RAIL_WIDTH / 2, centres[2] - RES_L / 2, buses[3].bottom - 0.1, buses, "met3")
     rail(d, 0, 0, outputs.bottom, buses)
     rail(d, left, outputs.bottom + SHIELD_WIDTH, floor - SHIELD_WIDTH, [outputs, gates, drains, spares])
