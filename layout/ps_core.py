@@ -507,7 +507,7 @@ def core():
         for k in range(3):
             rail(d, tap + TAP_WIDTH / 2 - RAIL_WIDTH / 2, buses[k].bottom + SHIELD_WIDTH,
                  buses[k + 1].top - SHIELD_WIDTH, buses)
-        rail(d, tap + TAP_WIDTH / 2 - RAIL_WIDTH / 2, centres[2] - RES_L / 2, buses[3].bottom - 0.1, buses, "met3")
+        rail(d, tap + TAP_WIDTH / 2 - RAIL_WIDTH / 2, centres[2] - RES_L / 2, buses[3].top - SHIELD_WIDTH, buses, "met3")
     rail(d, 0, 0, outputs.bottom, buses)
     rail(d, left, outputs.bottom + SHIELD_WIDTH, floor - SHIELD_WIDTH, [outputs, gates, drains, spares])
     d.box("met1", left, floor - SHIELD_WIDTH, left + RAIL_WIDTH, floor)
