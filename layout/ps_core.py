@@ -33,7 +33,7 @@ REPLICAS      = ["rip", "rqp", "rin", "rqn"]
 REPLICA_GATES = ["ri", "rq", "ri", "rq"]
 
 CAP_GAP       = 1.2
-SWITCH_PITCH  = 3.5
+SWITCH_PITCH  = 3.2
 EDGE_GAP      = 0.6
 
 SIGNAL_WIDTH  = 0.3
@@ -41,7 +41,7 @@ SHIELD_WIDTH  = 0.3
 TRACK_GAP     = 0.8
 FILTER_GAP    = 1.0
 RAIL_WIDTH    = 0.5
-STRIP_WIDTH   = 0.4
+STRIP_WIDTH   = 0.3
 PLATE_STRIP   = 0.5
 TAP_WIDTH     = 0.41
 GATE_GAP      = 0.3
@@ -372,7 +372,7 @@ def core():
     # resistor columns, one straight chain of three per column
     for j, x in enumerate(x_res):
         phase = COLUMNS[j]
-        top = buses[0].first
+        top = buses[0].first + VIA_END
         for k, yc in enumerate(centres):
             pad_top, pad_bottom = resistor(d, x, yc)
             d.box("met1", x - STRIP_WIDTH / 2, pad_top.bottom, x + STRIP_WIDTH / 2, top)
@@ -482,7 +482,7 @@ def core():
             switch(d, x, diff_bottom)
             if source == "vss":
                 low, high = outputs.shields[-1]
-                d.box("met1", xc - STRIP_WIDTH / 2, diff_top + 0.2, xc + STRIP_WIDTH / 2, high)
+                d.box("met1", xc - STRIP_WIDTH / 2, diff_top + 0.2, xc + STRIP_WIDTH / 2, high + VIA_END)
                 via1(d, xc - STRIP_WIDTH / 2, low, xc + STRIP_WIDTH / 2, high)
             else:
                 strip(d, xc, outputs.at(source)[1] + VIA_END + lift[source], diff_top + 0.2, outputs, source)
@@ -490,7 +490,7 @@ def core():
             stub = stubs[(drain, 0 if mirror is None else 1)]
             if mirror is not None:
                 drain = DRAINS[len(DRAINS) - 1 - DRAINS.index(drain)]
-            strip(d, xc, diff_bottom - 1.05, drains.at(drain)[0] - stub, drains, drain)
+            strip(d, xc, diff_bottom - 1.05, drains.at(drain)[0] - VIA_END - stub, drains, drain)
             strip(d, x - 0.515, diff_bottom - 0.55, gates.last - VIA_END, gates, gate if mirror is None else GATES[0],
                   width=0.29, spare=0)
             low, high = outputs.shields[-1]
@@ -507,7 +507,7 @@ def core():
         for k in range(3):
             rail(d, tap + TAP_WIDTH / 2 - RAIL_WIDTH / 2, buses[k].bottom + SHIELD_WIDTH,
                  buses[k + 1].top - SHIELD_WIDTH, buses)
-        rail(d, tap + TAP_WIDTH / 2 - RAIL_WIDTH / 2, centres[2] - RES_L / 2, buses[3].top - SHIELD_WIDTH, buses, "met3")
+        rail(d, tap + TAP_WIDTH / 2 - RAIL_WIDTH / 2, centres[2] - RES_L / 2, buses[3].top - SHIELD_WIDTH - VIA_END, buses, "met3")
     rail(d, 0, 0, outputs.bottom, buses)
     rail(d, left, outputs.bottom + SHIELD_WIDTH, floor - SHIELD_WIDTH, [outputs, gates, drains, spares])
     d.box("met1", left, floor - SHIELD_WIDTH, left + RAIL_WIDTH, floor)
