@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 # ------------------------------------------------------------------
-# ps_core.py   draws the polyphase filter and switch row
+# ps_core.py   draws the polyphase filter and switch rows
 # ------------------------------------------------------------------
 import sys
 from pathlib import Path
@@ -47,15 +47,6 @@ TAP_WIDTH     = 0.41
 GATE_GAP      = 0.3
 # a line that ends on a via runs this far past it
 VIA_END       = 0.1
-# a line that ends on a via runs this far past it
-
-# capacitor lane, from the plate: long top-plate line, vss, long
-# bottom-plate line, vss
-LANE_DOWN     = 0.3
-LANE_VSS      = [1.0, 2.4]
-LANE_UP       = 1.7
-LANE_STRIP    = 0.4
-LANE          = 3.3
 
 # ------------------------------------------------------------------
 # Kit layers and rules
@@ -310,9 +301,6 @@ def strip(d, x, top, bottom, bus, net, width=STRIP_WIDTH, spare=-1):
     via1(d, x - width / 2, low, x + width / 2, high)
 
 
-# ------------------------------------------------------------------
-# Core
-# ------------------------------------------------------------------
 def landing(d, x1, x2, low, high):
     """met4 down to a met2 line through a met3 pad of legal area."""
     d.box("met3", x1, low - 0.15, x2, high + 0.15)
@@ -320,26 +308,9 @@ def landing(d, x1, x2, low, high):
     via3(d, x1, low - 0.15, x2, high + 0.15)
 
 
-def lane_line(d, x, top, bottom, above, below, phase, direction):
-    """A met4 line in a capacitor lane. A vss line is tied to the second
-    vss line of each bus, which lies far enough from the plates for its
-    met3 pad; a signal line ends on its track."""
-    x1, x2 = x, x + LANE_STRIP
-    if phase is None:
-        top, bottom = sorted(above.shields)[1], sorted(below.shields)[-2]
-        landing(d, x1, x2, *top)
-        landing(d, x1, x2, *bottom)
-        d.box("met4", x1, top[1] + 0.15, x2, bottom[0] - 0.15)
-    elif direction < 0:
-        low, high = below.slots[phase]
-        landing(d, x1, x2, low, high)
-        d.box("met4", x1, top, x2, low - 0.15)
-    else:
-        low, high = above.slots[phase]
-        landing(d, x1, x2, low, high)
-        d.box("met4", x1, bottom, x2, high + 0.15)
-
-
+# ------------------------------------------------------------------
+# Core
+# ------------------------------------------------------------------
 def core():
     d = Drawing("ps_core")
     big = max(CAP_SIDE)
@@ -414,7 +385,7 @@ def core():
 
     # Switch rows, right-aligned under the filter. The upper row holds the
     # main and replica switches, the lower row the dummies, mirrored about
-    # the drain bus so that every drain line sees the same.
+    # the drain bus so that a drain line from either row sees the same.
     outputs = buses[3]
     finger = SWITCH_W / SWITCH_NF
     diff_width = SWITCH_NF * (SD_WIDTH + GATE_L) + SD_WIDTH
@@ -438,35 +409,36 @@ def core():
         upper += group if p < 2 else group[::-1]
         lower += 3 * [(REPLICAS[p], "vss", "vss")]
 
-    # Each drain line ends on its own track and runs on by a stub, within
-    # the bus, that brings every drain net to the same total length there.
-    def depth(index):
+    # Each drain line ends on its own track and runs on by a stub within
+    # the bus, so that every drain net has the same total length there,
+    # that of the longest (rip, one line from above and three from below).
+    def reach(index):
         return drains.top - drains.slots[index][0]
 
     def room(index):
         return drains.slots[index][0] - drains.last
 
-    rows = {}
+    lines = {}
     for net in DRAINS:
-        index = DRAINS.index(net)
-        mirrored = len(DRAINS) - 1 - index
-        rows[net] = [(sum(1 for cell in upper if cell[0] == net), depth(index), room(index)),
-                     (sum(1 for cell in lower if cell[0] == net), depth(mirrored), room(mirrored))]
-    target = max(sum(count * length for count, length, _ in found) for found in rows.values())
+        index, mirrored = DRAINS.index(net), len(DRAINS) - 1 - DRAINS.index(net)
+        lines[net] = [(sum(cell[0] == net for cell in upper), reach(index), room(index)),
+                      (sum(cell[0] == net for cell in lower), reach(mirrored), room(mirrored))]
+    target = max(sum(count * length for count, length, _ in rows) for rows in lines.values())
     stubs = {}
-    for net, found in rows.items():
-        extra = target - sum(count * length for count, length, _ in found)
-        share = extra / sum(count for count, _, _ in found)
-        tight = min(range(2), key=lambda row: found[row][2] if found[row][0] else 1e9)
-        other = 1 - tight
-        stubs[(net, tight)] = min(share, found[tight][2])
-        if found[other][0]:
-            stubs[(net, other)] = (extra - found[tight][0] * stubs[(net, tight)]) / found[other][0]
-            assert stubs[(net, other)] <= found[other][2] + 1e-6, net
+    for net, rows in lines.items():
+        extra = target - sum(count * length for count, length, _ in rows)
+        share = extra / sum(count for count, _, _ in rows)
+        first, second = sorted(range(2), key=lambda row: rows[row][2] if rows[row][0] else float("inf"))
+        stubs[(net, first)] = min(share, rows[first][2])
+        if rows[second][0]:
+            stubs[(net, second)] = (extra - rows[first][0] * stubs[(net, first)]) / rows[second][0]
+        added = sum(rows[row][0] * stubs.get((net, row), 0) for row in range(2))
+        assert abs(added - extra) < 1e-6 and all(stubs.get((net, row), 0) <= rows[row][2] for row in range(2)), net
 
-    # A source line ends on its track. Two plate lines come down to each
-    # output and three source lines come up, so a deeper track gets a
-    # longer source line, to the same total for every output.
+    # A source line ends on its track and runs on by two thirds of its
+    # track's depth below the first. The plate lines from above also end
+    # on their tracks, and this share evens the extracted wiring of the
+    # four outputs to 0.5 fF.
     lift = {phase: (outputs.slots[0][0] - outputs.slots[p][0]) * 2 / 3 for p, phase in enumerate(PHASES)}
 
     # the lower row is offset by half a pitch, so that the drain lines of
@@ -480,8 +452,8 @@ def core():
             x = xc - diff_width / 2
             d.axis = xc if i >= count // 2 else None
             switch(d, x, diff_bottom)
+            low, high = outputs.shields[-1]
             if source == "vss":
-                low, high = outputs.shields[-1]
                 d.box("met1", xc - STRIP_WIDTH / 2, diff_top + 0.2, xc + STRIP_WIDTH / 2, high + VIA_END)
                 via1(d, xc - STRIP_WIDTH / 2, low, xc + STRIP_WIDTH / 2, high)
             else:
@@ -493,7 +465,6 @@ def core():
             strip(d, xc, diff_bottom - 1.05, drains.at(drain)[0] - VIA_END - stub, drains, drain)
             strip(d, x - 0.515, diff_bottom - 0.55, gates.last - VIA_END, gates, gate if mirror is None else GATES[0],
                   width=0.29, spare=0)
-            low, high = outputs.shields[-1]
             d.box("met1", x - 0.75, tap_bottom + 0.05, x - 0.35, high)
             d.cuts("mcon", x - 0.75, tap_bottom + 0.04, x - 0.35, tap_top - 0.04, 0.17, 0.19)
             via1(d, x - 0.75, low, x - 0.35, high)
@@ -502,12 +473,14 @@ def core():
 
     # vss rails at both ends and over every resistor tap, so that each
     # resistor strip has a rail on either side, on met3 too where the
-    # last segment runs
+    # last segment runs. The rails stop at the buses, where they would
+    # cross every track.
     for tap in taps:
         for k in range(3):
             rail(d, tap + TAP_WIDTH / 2 - RAIL_WIDTH / 2, buses[k].bottom + SHIELD_WIDTH,
                  buses[k + 1].top - SHIELD_WIDTH, buses)
-        rail(d, tap + TAP_WIDTH / 2 - RAIL_WIDTH / 2, centres[2] - RES_L / 2, buses[3].top - SHIELD_WIDTH - VIA_END, buses, "met3")
+        rail(d, tap + TAP_WIDTH / 2 - RAIL_WIDTH / 2, centres[2] - RES_L / 2,
+             buses[3].top - SHIELD_WIDTH - VIA_END, buses, "met3")
     rail(d, 0, 0, outputs.bottom, buses)
     rail(d, left, outputs.bottom + SHIELD_WIDTH, floor - SHIELD_WIDTH, [outputs, gates, drains, spares])
     d.box("met1", left, floor - SHIELD_WIDTH, left + RAIL_WIDTH, floor)
