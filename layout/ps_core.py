@@ -42,7 +42,7 @@ TRACK_GAP     = 0.8
 FILTER_GAP    = 1.0
 RAIL_WIDTH    = 0.5
 STRIP_WIDTH   = 0.3
-PLATE_STRIP   = 0.5
+PLATE_STRIP   = 0.4
 TAP_WIDTH     = 0.41
 GATE_GAP      = 0.3
 # a line that ends on a via runs this far past it
@@ -70,7 +70,7 @@ RES_PITCH     = RES_W + 2 * RES_TAP_SPACE + TAP_WIDTH
 # capm.3 and capm.4 with margin
 CAP_BOTTOM    = 0.2
 CAP_CUT_INSET = 0.2
-CAP_CUTS      = 4
+CAP_CUTS      = 2
 # source and drain strips as in the schematic's ad and as
 SD_WIDTH      = 0.29
 GATE_L        = 0.15
@@ -168,8 +168,8 @@ def resistor(d, x, y):
 # cap_mim_m3_1 centred on (x, y), top plate contacted at one corner
 # ------------------------------------------------------------------
 # Magic counts met4 over the plate as met4 to met3 coupling, though capm
-# lies between them, and adds 4 fF to a 92 fF unit. Four via3 cuts in the
-# lower right corner under a small met4 pad keep that to 0.3 fF a unit.
+# lies between them, and adds 4 fF to a 92 fF unit. Two via3 cuts in a
+# lower corner under a small met4 pad keep that to 0.2 fF a unit.
 def capacitor(d, x, y, side, mirror=-1):
     """Returns the capm box; the contact sits in the corner on the side
     away from the mirror axis."""
