@@ -171,8 +171,8 @@ def resistor(d, x, y):
 # lies between them, and adds 4 fF to a 92 fF unit. Two via3 cuts in a
 # lower corner under a small met4 pad keep that to 0.2 fF a unit.
 def capacitor(d, x, y, side, mirror=-1):
-    """Returns the capm box; the contact sits in the corner on the side
-    away from the mirror axis."""
+    """Returns the capm box. The contact sits in the lower corner on the
+    side of the top-plate drop: right for mirror -1, left for +1."""
     left, low = snap(x - side / 2), snap(y - side / 2)
     right, high = left + side, low + side
     d.box("capm", left, low, right, high)
