@@ -396,7 +396,8 @@ def core():
     tap_bottom = tap_top - TAP_WIDTH
     diff_top = tap_bottom - 0.7
     diff_bottom = diff_top - finger
-    gates = Bus(d, diff_bottom - 1.75, GATES, left, right, shielded=False, edges=(False, True))
+    # the gate lines run on to the cell's left edge, where their ports are
+    gates = Bus(d, diff_bottom - 1.75, GATES, 0, right, shielded=False, edges=(False, True))
     drains = Bus(d, gates.bottom + SHIELD_WIDTH, DRAINS, left, right)
     axis = snap((drains.top + drains.bottom) / 2)
     spares = Bus(d, 2 * axis - gates.bottom, ["vss"] * len(GATES), left, right, shielded=False, edges=(True, False))
@@ -495,7 +496,7 @@ def core():
         d.pin("met2", net, 0, low, 0.4, high)
     for net in GATES:
         low, high = gates.at(net)
-        d.pin("met2", net, left, low, left + 0.4, high)
+        d.pin("met2", net, 0, low, 0.4, high)
     for net in DRAINS:
         low, high = drains.at(net)
         d.pin("met2", net, width - 0.4, low, width, high)
