@@ -74,33 +74,35 @@ layout/ps_core.py draws ps_core with klayout.db into build/gds/ps_core.gds, and 
 
 ![ps_core layout](doc/ps_core.png)
 
-Each filter stage is a band between two met2 buses, whose four tracks run in the order I+, Q+, I-, Q- with a vss shield beside every track. The stage's eight half resistors stand in the middle in the order I+ Q+ I- Q- Q- I- Q+ I+, with a ptap strip and a vss rail between neighbouring columns, and its eight capacitor units stand four on each side in the same order, the right group mirroring the left. The three resistors of one column form a straight chain through the bands. Every track runs the full width, and every strip to a track runs to the far edge of its bus, so that the four phases carry the same wiring. The 24 switches share one row below the output bus, grouped by phase (main to MP, main to MN, replica, three dummies), with the right half mirrored and a ptap row above them.
+Each filter stage is a band between two met2 buses, whose four tracks run in the order I+, Q+, I-, Q-, 0.3 um wide, with a vss shield 1 um from each side. The stage's eight half resistors stand in the middle in the order I+ Q+ I- Q- Q- I- Q+ I+, with a ptap strip and a vss rail between neighbouring columns, and its eight capacitor units stand four on each side in the same order, the right group mirroring the left. The three resistors of one column form a straight chain through the bands. Every track runs the full width. A capacitor strip ends on its own track, and since each filter node takes as many strips from above as from below, the four phases carry the same wiring.
+
+The 24 switches stand in two rows of 12 below the right half of the output bus, each row with its own ptap strip. The upper row holds the main and replica switches, grouped by phase (main to MP, main to MN, replica) with its right half mirrored. The lower row holds the three dummies of each replica node, mirrored about the drain bus between the rows and offset by half a pitch. Drain and source lines end on their tracks and run on by stubs that give every drain net, and every filter output, the same length. The six gate lines lie between the upper row and the drain bus, matched by six vss lines on the other side.
 
 The ports leave the cell as listed in the following table.
 
 | Ports | Metal | Edge |
 |---|---|---|
 | fp, fn | met2 | left, top bus |
-| mp, mn, rip, rqp, rin, rqn | met2 | right, drain bus below the switches |
-| d0, d1, d2, d3, ri, rq | met2 | left, gate bus at the bottom |
+| mp, mn, rip, rqp, rin, rqn | met2 | right, drain bus between the switch rows |
+| d0, d1, d2, d3, ri, rq | met2 | left, gate bus above the drain bus |
 | vss | met1 | left rail |
 
 The following table gives the figures of `signoff run signoff/ps_core.toml`, which ends in SIGNOFF PASS with the planted layout fault caught by LVS. The capacitances are the extracted wiring on each node, to vss and to other nets.
 
 | Figure | Value |
 |---|---|
-| Size | 94.6 um x 96.3 um, 9111 um2 |
+| Size | 94.6 um x 111.9 um, 10583 um2 |
 | DRC | no violation in KLayout or Magic |
 | LVS | 72 devices and 15 ports match |
-| Wiring capacitance, whole cell | 709 fF |
-| Wiring on FP, FN | 27.4, 27.2 fF |
-| Wiring on the inner filter nodes | 32.2 to 33.7 fF |
-| Wiring on each filter output | 37.3 to 37.6 fF |
-| Wiring on MP, MN | 32.9, 32.8 fF |
-| Wiring on each replica node | 32.5 to 32.8 fF |
-| Core step error, limit 1.5 deg | 0.067 deg tt, 0.105 deg ss_hot, 0.069 deg ff_hot |
+| Wiring capacitance, whole cell | 507 fF |
+| Wiring on FP, FN | 22.4, 21.0 fF |
+| Wiring on the inner filter nodes | 24.2 to 25.9 fF |
+| Wiring on each filter output | 29.8 to 30.2 fF |
+| Wiring on MP, MN | 22.0, 22.0 fF |
+| Wiring on each replica node | 21.5 to 21.8 fF |
+| Core step error, limit 1.5 deg | 0.16 deg tt, 0.15 deg ss_hot, 0.18 deg ff_hot |
 
-The wiring is several times the estimates that the schematic carried, and it costs gain. The core loses 18.4 dB from FP, FN to MP, MN at tt against 16.6 dB with the estimates, and the select bench of the whole circuit, run by `signoff sim` with the extracted core in place of ps_core, gives -6.9 dB at ss_hot, below the -6 dB row (design note: Extracted core wiring is far above the estimates).
+The wiring is still several times the estimates that the schematic carried, and it costs gain. The core loses 17.5 dB from FP, FN to MP, MN at tt against 16.6 dB with the estimates. The select bench of the whole circuit, run by `signoff sim` with the extracted core in place of ps_core, gives -2.21 dB at tt, -3.64 dB at ss_hot and -4.94 dB at ff_hot with 1.62 V (design note: Extracted core wiring is far above the estimates).
 
 ## 6 Files
 

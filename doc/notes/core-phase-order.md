@@ -16,3 +16,10 @@ neighbours. The step error is 0.07 deg at tt, 0.11 deg at ss_hot and
 uneven coupling is left on each bus, because a strip that crosses a bus
 couples more to the tracks beside its own than to the others, and the bus
 has no track beside both Q- and I+.
+
+In the redraw that shortened the core's wiring (design note: Extracted core
+wiring is far above the estimates), the rails stop at the edge of each bus,
+where they crossed every track, and the met3 rails stop above the output
+bus. The strips now cross the buses with no rail beside them. The step
+error rose to 0.16 deg at tt, 0.15 deg at ss_hot and 0.18 deg at ff_hot
+(`signoff run signoff/ps_core.toml`), well inside the 1.5 deg row.
