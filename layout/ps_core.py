@@ -259,6 +259,9 @@ def tap_grid(d, lefts, y1, y2):
 # Buses of met2 tracks with a vss shield beside every track
 # ------------------------------------------------------------------
 class Bus:
+    """Tracks from top down. Gate lines carry DC, so an unshielded bus
+    packs them at GATE_GAP; edges says which of its end shields exist."""
+
     def __init__(self, d, top, nets, x1, x2, shielded=True, gap=TRACK_GAP, edges=(True, True)):
         self.nets, self.slots, self.shields = nets, [], []
         y = top
