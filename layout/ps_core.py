@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 # ------------------------------------------------------------------
-# ps_core.py   draws the polyphase filter and switch row
+# ps_core.py   draws the polyphase filter and switch rows
 # ------------------------------------------------------------------
 import sys
 from pathlib import Path
@@ -33,16 +33,20 @@ REPLICAS      = ["rip", "rqp", "rin", "rqn"]
 REPLICA_GATES = ["ri", "rq", "ri", "rq"]
 
 CAP_GAP       = 1.2
-SWITCH_PITCH  = 3.5
+SWITCH_PITCH  = 3.2
 EDGE_GAP      = 0.6
 
-SIGNAL_WIDTH  = 0.4
+SIGNAL_WIDTH  = 0.3
 SHIELD_WIDTH  = 0.3
-TRACK_GAP     = 0.6
+TRACK_GAP     = 0.8
+FILTER_GAP    = 1.0
 RAIL_WIDTH    = 0.5
-STRIP_WIDTH   = 0.4
-PLATE_STRIP   = 0.5
+STRIP_WIDTH   = 0.3
+PLATE_STRIP   = 0.4
 TAP_WIDTH     = 0.41
+GATE_GAP      = 0.3
+# a line that ends on a via runs this far past it
+VIA_END       = 0.1
 
 # ------------------------------------------------------------------
 # Kit layers and rules
@@ -66,6 +70,7 @@ RES_PITCH     = RES_W + 2 * RES_TAP_SPACE + TAP_WIDTH
 # capm.3 and capm.4 with margin
 CAP_BOTTOM    = 0.2
 CAP_CUT_INSET = 0.2
+CAP_CUTS      = 2
 # source and drain strips as in the schematic's ad and as
 SD_WIDTH      = 0.29
 GATE_L        = 0.15
@@ -82,12 +87,16 @@ class Drawing:
         self.cell = self.layout.create_cell(name)
         self.index = {key: self.layout.layer(*pair) for key, pair in LAYERS.items()}
         self.axis = None
+        self.yaxis = None
 
     def box(self, layer, x1, y1, x2, y2):
         x1, x2 = snap(x1), snap(x2)
         if self.axis is not None:
             x1, x2 = 2 * self.axis - x1, 2 * self.axis - x2
-        box = db.DBox(min(x1, x2), snap(min(y1, y2)), max(x1, x2), snap(max(y1, y2)))
+        y1, y2 = snap(y1), snap(y2)
+        if self.yaxis is not None:
+            y1, y2 = 2 * self.yaxis - y1, 2 * self.yaxis - y2
+        box = db.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2))
         self.cell.shapes(self.index[layer]).insert(box)
         return box
 
@@ -156,20 +165,22 @@ def resistor(d, x, y):
 
 
 # ------------------------------------------------------------------
-# cap_mim_m3_1 centred on (x, y), top plate contacted along its foot
+# cap_mim_m3_1 centred on (x, y), top plate contacted at one corner
 # ------------------------------------------------------------------
 # Magic counts met4 over the plate as met4 to met3 coupling, though capm
-# lies between them, and adds 4 fF to a 92 fF unit. One row of via3 under
-# a narrow met4 strip keeps that out of the extracted netlist.
-def capacitor(d, x, y, side):
-    """Returns the capm box."""
+# lies between them, and adds 4 fF to a 92 fF unit. Two via3 cuts in a
+# lower corner under a small met4 pad keep that to 0.2 fF a unit.
+def capacitor(d, x, y, side, mirror=-1):
+    """Returns the capm box. The contact sits in the lower corner on the
+    side of the top-plate drop: right for mirror -1, left for +1."""
     left, low = snap(x - side / 2), snap(y - side / 2)
     right, high = left + side, low + side
     d.box("capm", left, low, right, high)
     d.box("met3", left - CAP_BOTTOM, low - CAP_BOTTOM, right + CAP_BOTTOM, high + CAP_BOTTOM)
     foot = low + CAP_CUT_INSET
-    d.cuts("via3", left + CAP_CUT_INSET, foot, right - CAP_CUT_INSET, foot + 0.2, 0.2, 0.2)
-    d.box("met4", left + 0.1, foot - 0.1, right - 0.1, foot + 0.3)
+    end = right - CAP_CUT_INSET if mirror < 0 else left + CAP_CUT_INSET + CAP_CUTS * 0.4 - 0.2
+    d.cuts("via3", end - CAP_CUTS * 0.4 + 0.2, foot, end, foot + 0.2, 0.2, 0.2)
+    d.box("met4", end - CAP_CUTS * 0.4 + 0.1, foot - 0.1, end + 0.1, foot + 0.3)
     return db.DBox(left, low, right, high)
 
 
@@ -248,18 +259,26 @@ def tap_grid(d, lefts, y1, y2):
 # Buses of met2 tracks with a vss shield beside every track
 # ------------------------------------------------------------------
 class Bus:
-    def __init__(self, d, top, nets, x1, x2):
+    """Tracks from top down. Gate lines carry DC, so an unshielded bus
+    packs them at GATE_GAP; edges says which of its end shields exist."""
+
+    def __init__(self, d, top, nets, x1, x2, shielded=True, gap=TRACK_GAP, edges=(True, True)):
         self.nets, self.slots, self.shields = nets, [], []
         y = top
-        for net in nets:
-            self.shields.append((y - SHIELD_WIDTH, y))
-            y -= SHIELD_WIDTH + TRACK_GAP
+        for i, net in enumerate(nets):
+            if shielded or (i == 0 and edges[0]):
+                self.shields.append((y - SHIELD_WIDTH, y))
+                y -= SHIELD_WIDTH + gap
             self.slots.append((y - SIGNAL_WIDTH, y))
             if net == "vss":
                 self.shields.append(self.slots[-1])
-            y -= SIGNAL_WIDTH + TRACK_GAP
-        self.shields.append((y - SHIELD_WIDTH, y))
-        self.top, self.bottom = top, y - SHIELD_WIDTH
+            y -= SIGNAL_WIDTH + (gap if shielded or i == len(nets) - 1 else GATE_GAP)
+        if edges[1]:
+            self.shields.append((y - SHIELD_WIDTH, y))
+            y -= SHIELD_WIDTH
+        else:
+            y += gap
+        self.top, self.bottom = top, y
         self.first, self.last = self.slots[0][1], self.slots[-1][0]
         for low, high in self.shields + self.slots:
             d.box("met2", x1, low, x2, high)
@@ -269,13 +288,13 @@ class Bus:
         return self.slots[self.nets.index(net)] if net != "vss" else self.shields[spare]
 
 
-def rail(d, x, top, bottom, buses, metal="met1"):
+def rail(d, x, top, bottom, buses, metal="met1", width=RAIL_WIDTH):
     """A vertical vss line tied to every shield it crosses."""
-    d.box(metal, x, bottom, x + RAIL_WIDTH, top)
+    d.box(metal, x, bottom, x + width, top)
     for bus in buses:
         for low, high in bus.shields:
             if bottom <= low and high <= top:
-                (via1 if metal == "met1" else via2)(d, x, low, x + RAIL_WIDTH, high)
+                (via1 if metal == "met1" else via2)(d, x, low, x + width, high)
 
 
 def strip(d, x, top, bottom, bus, net, width=STRIP_WIDTH, spare=-1):
@@ -283,6 +302,13 @@ def strip(d, x, top, bottom, bus, net, width=STRIP_WIDTH, spare=-1):
     d.box("met1", x - width / 2, bottom, x + width / 2, top)
     low, high = bus.at(net, spare)
     via1(d, x - width / 2, low, x + width / 2, high)
+
+
+def landing(d, x1, x2, low, high):
+    """met4 down to a met2 line through a met3 pad of legal area."""
+    d.box("met3", x1, low - 0.15, x2, high + 0.15)
+    via2(d, x1, low, x2, high)
+    via3(d, x1, low - 0.15, x2, high + 0.15)
 
 
 # ------------------------------------------------------------------
@@ -310,7 +336,7 @@ def core():
     buses, centres = [], []
     y = 0.0
     for k, nets in enumerate(names):
-        bus = Bus(d, y, nets, 0, width)
+        bus = Bus(d, y, nets, 0, width, gap=FILTER_GAP)
         buses.append(bus)
         y = bus.bottom
         if k < 3:
@@ -320,7 +346,7 @@ def core():
     # resistor columns, one straight chain of three per column
     for j, x in enumerate(x_res):
         phase = COLUMNS[j]
-        top = buses[0].first
+        top = buses[0].first + VIA_END
         for k, yc in enumerate(centres):
             pad_top, pad_bottom = resistor(d, x, yc)
             d.box("met1", x - STRIP_WIDTH / 2, pad_top.bottom, x + STRIP_WIDTH / 2, top)
@@ -333,7 +359,7 @@ def core():
         d.box("met2", pad_bottom.left, pad_bottom.bottom, pad_bottom.right, pad_bottom.top)
         via2(d, pad_bottom.left, pad_bottom.bottom, pad_bottom.right, pad_bottom.top)
         d.box("met3", pad_bottom.left, pad_bottom.bottom, pad_bottom.right, pad_bottom.top)
-        d.box("met3", x - PLATE_STRIP / 2, pad_bottom.bottom, x + PLATE_STRIP / 2, buses[3].last)
+        d.box("met3", x - PLATE_STRIP / 2, pad_bottom.bottom, x + PLATE_STRIP / 2, buses[3].last - VIA_END)
         low, high = buses[3].slots[phase]
         via2(d, x - PLATE_STRIP / 2, low, x + PLATE_STRIP / 2, high)
     taps = [x - RES_W / 2 - RES_TAP_SPACE - TAP_WIDTH for x in x_res] + [x_res[-1] + RES_W / 2 + RES_TAP_SPACE]
@@ -346,70 +372,137 @@ def core():
         phase = COLUMNS[c]
         mirror = -1 if c < 4 else 1
         for k, yc in enumerate(centres):
-            plate = capacitor(d, x, yc, CAP_SIDE[k])
+            above, below = buses[k], buses[k + 1]
+            plate = capacitor(d, x, yc, CAP_SIDE[k], mirror)
             outer = plate.left - CAP_BOTTOM if c < 4 else plate.right + CAP_BOTTOM
             inner = outer - mirror * PLATE_STRIP
-            above = buses[k]
-            d.box("met3", outer, plate.top + CAP_BOTTOM, inner, above.first)
             low, high = above.slots[(phase + 1) % 4]
+            d.box("met3", outer, plate.top + CAP_BOTTOM, inner, high + VIA_END)
             via2(d, min(outer, inner), low, max(outer, inner), high)
 
             edge = plate.right - 0.1 if c < 4 else plate.left + 0.1
-            below = buses[k + 1]
-            d.box("met4", edge, plate.bottom + CAP_CUT_INSET + 0.3, edge + mirror * PLATE_STRIP, below.last)
-            low, high = below.slots[phase]
             x1, x2 = sorted((edge, edge + mirror * PLATE_STRIP))
-            d.box("met3", x1, low - 0.05, x2, high + 0.05)
-            via2(d, x1, low, x2, high)
-            via3(d, x1, low - 0.05, x2, high + 0.05)
+            low, high = below.slots[phase]
+            d.box("met4", x1, plate.bottom + CAP_CUT_INSET + 0.3, x2, low - 0.15)
+            landing(d, x1, x2, low, high)
 
-    # switch row below the filter outputs, the right half mirrored
+    # Switch rows, right-aligned under the filter. The upper row holds the
+    # main and replica switches, the lower row the dummies, mirrored about
+    # the drain bus so that a drain line from either row sees the same.
     outputs = buses[3]
+    finger = SWITCH_W / SWITCH_NF
+    diff_width = SWITCH_NF * (SD_WIDTH + GATE_L) + SD_WIDTH
+    count = 12
+    right = width
+    left = right - 2 * (RAIL_WIDTH + EDGE_GAP) - (count + 0.5) * SWITCH_PITCH
     tap_top = outputs.bottom - 0.4
     tap_bottom = tap_top - TAP_WIDTH
     diff_top = tap_bottom - 0.7
-    diff_bottom = diff_top - SWITCH_W / SWITCH_NF
-    drains = Bus(d, diff_bottom - 1.75, DRAINS, 0, width)
-    gates = Bus(d, drains.bottom - TRACK_GAP, GATES, 0, width)
-    cells = []
+    diff_bottom = diff_top - finger
+    # the gate lines run on to the cell's left edge, where their ports are
+    gates = Bus(d, diff_bottom - 1.75, GATES, 0, right, shielded=False, edges=(False, True))
+    drains = Bus(d, gates.bottom + SHIELD_WIDTH, DRAINS, left, right)
+    axis = snap((drains.top + drains.bottom) / 2)
+    spares = Bus(d, 2 * axis - gates.bottom, ["vss"] * len(GATES), left, right, shielded=False, edges=(True, False))
+    floor = 2 * axis - outputs.bottom
+    d.box("met2", left, floor - SHIELD_WIDTH, right, floor)
+
+    upper, lower = [], []
     for p, phase in enumerate(PHASES):
         group = [("mp", GATES[p], phase), ("mn", GATES[(p + 2) % 4], phase), (REPLICAS[p], REPLICA_GATES[p], phase)]
-        group += 3 * [(REPLICAS[p], "vss", "vss")]
-        cells += group if p < 2 else group[::-1]
-    diff_width = SWITCH_NF * (SD_WIDTH + GATE_L) + SD_WIDTH
-    centres_x = [width / 2 + (i - (len(cells) - 1) / 2) * SWITCH_PITCH for i in range(len(cells))]
-    tap_strip(d, centres_x[0] - 2.5, tap_bottom, centres_x[-1] + 2.5, tap_top)
-    for i, (drain, gate, source) in enumerate(cells):
-        xc = snap(centres_x[i])
-        x = xc - diff_width / 2
-        d.axis = xc if i >= len(cells) // 2 else None
-        switch(d, x, diff_bottom)
-        strip(d, xc, outputs.first, diff_top + 0.2, outputs, source)
-        strip(d, xc, diff_bottom - 1.05, drains.last, drains, drain)
-        strip(d, x - 0.515, diff_bottom - 0.55, gates.last, gates, gate, width=0.29, spare=0)
-        low, high = outputs.shields[-1]
-        d.box("met1", x - 0.75, tap_bottom + 0.05, x - 0.35, high)
-        d.cuts("mcon", x - 0.75, tap_bottom + 0.04, x - 0.35, tap_top - 0.04, 0.17, 0.19)
-        via1(d, x - 0.75, low, x - 0.35, high)
-        d.axis = None
+        upper += group if p < 2 else group[::-1]
+        lower += 3 * [(REPLICAS[p], "vss", "vss")]
+
+    # Each drain line ends on its own track and runs on by a stub within
+    # the bus, so that every drain net has the same total length there,
+    # that of the longest (rip, one line from above and three from below).
+    def reach(index):
+        return drains.top - drains.slots[index][0]
+
+    def room(index):
+        return drains.slots[index][0] - drains.last
+
+    lines = {}
+    for net in DRAINS:
+        index, mirrored = DRAINS.index(net), len(DRAINS) - 1 - DRAINS.index(net)
+        lines[net] = [(sum(cell[0] == net for cell in upper), reach(index), room(index)),
+                      (sum(cell[0] == net for cell in lower), reach(mirrored), room(mirrored))]
+    target = max(sum(count * length for count, length, _ in rows) for rows in lines.values())
+    stubs = {}
+    for net, rows in lines.items():
+        extra = target - sum(count * length for count, length, _ in rows)
+        share = extra / sum(count for count, _, _ in rows)
+        first, second = sorted(range(2), key=lambda row: rows[row][2] if rows[row][0] else float("inf"))
+        stubs[(net, first)] = min(share, rows[first][2])
+        if rows[second][0]:
+            stubs[(net, second)] = (extra - rows[first][0] * stubs[(net, first)]) / rows[second][0]
+        added = sum(rows[row][0] * stubs.get((net, row), 0) for row in range(2))
+        assert abs(added - extra) < 1e-6 and all(stubs.get((net, row), 0) <= rows[row][2] for row in range(2)), net
+
+    # A source line ends on its track and runs on by two thirds of its
+    # track's depth below the first. The plate lines from above also end
+    # on their tracks, and this share evens the extracted wiring of the
+    # four outputs to 0.5 fF.
+    lift = {phase: (outputs.slots[0][0] - outputs.slots[p][0]) * 2 / 3 for p, phase in enumerate(PHASES)}
+
+    # the lower row is offset by half a pitch, so that the drain lines of
+    # the two rows pass each other in the drain bus
+    for cells, mirror, shift in ((upper, None, -0.25), (lower, axis, 0.25)):
+        centres_x = [(left + right) / 2 + (i - (count - 1) / 2 + shift) * SWITCH_PITCH for i in range(count)]
+        d.yaxis = mirror
+        tap_strip(d, centres_x[0] - 2.5, tap_bottom, centres_x[-1] + 2.5, tap_top)
+        for i, (drain, gate, source) in enumerate(cells):
+            xc = snap(centres_x[i])
+            x = xc - diff_width / 2
+            d.axis = xc if i >= count // 2 else None
+            switch(d, x, diff_bottom)
+            low, high = outputs.shields[-1]
+            if source == "vss":
+                d.box("met1", xc - STRIP_WIDTH / 2, diff_top + 0.2, xc + STRIP_WIDTH / 2, high + VIA_END)
+                via1(d, xc - STRIP_WIDTH / 2, low, xc + STRIP_WIDTH / 2, high)
+            else:
+                strip(d, xc, outputs.at(source)[1] + VIA_END + lift[source], diff_top + 0.2, outputs, source)
+            # a mirrored track is the bus's mirrored slot
+            stub = stubs[(drain, 0 if mirror is None else 1)]
+            if mirror is not None:
+                drain = DRAINS[len(DRAINS) - 1 - DRAINS.index(drain)]
+            strip(d, xc, diff_bottom - 1.05, drains.at(drain)[0] - VIA_END - stub, drains, drain)
+            strip(d, x - 0.515, diff_bottom - 0.55, gates.last - VIA_END, gates, gate if mirror is None else GATES[0],
+                  width=0.29, spare=0)
+            d.box("met1", x - 0.75, tap_bottom + 0.05, x - 0.35, high)
+            d.cuts("mcon", x - 0.75, tap_bottom + 0.04, x - 0.35, tap_top - 0.04, 0.17, 0.19)
+            via1(d, x - 0.75, low, x - 0.35, high)
+            d.axis = None
+    d.yaxis = None
 
     # vss rails at both ends and over every resistor tap, so that each
     # resistor strip has a rail on either side, on met3 too where the
-    # last segment runs
-    for left in taps:
-        rail(d, left + TAP_WIDTH / 2 - RAIL_WIDTH / 2, 0, buses[3].top, buses)
-        rail(d, left + TAP_WIDTH / 2 - RAIL_WIDTH / 2, centres[2] - RES_L / 2, buses[3].bottom - 0.1, buses, "met3")
-    for x in (0, width - RAIL_WIDTH):
-        rail(d, x, 0, gates.bottom, buses + [drains, gates])
+    # last segment runs. The rails stop at the buses, where they would
+    # cross every track.
+    for tap in taps:
+        for k in range(3):
+            rail(d, tap + TAP_WIDTH / 2 - RAIL_WIDTH / 2, buses[k].bottom + SHIELD_WIDTH,
+                 buses[k + 1].top - SHIELD_WIDTH, buses)
+        rail(d, tap + TAP_WIDTH / 2 - RAIL_WIDTH / 2, centres[2] - RES_L / 2,
+             buses[3].top - SHIELD_WIDTH - VIA_END, buses, "met3")
+    rail(d, 0, 0, outputs.bottom, buses)
+    rail(d, left, outputs.bottom + SHIELD_WIDTH, floor - SHIELD_WIDTH, [outputs, gates, drains, spares])
+    d.box("met1", left, floor - SHIELD_WIDTH, left + RAIL_WIDTH, floor)
+    via1(d, left, floor - SHIELD_WIDTH, left + RAIL_WIDTH, floor)
+    rail(d, width - RAIL_WIDTH, 0, floor - SHIELD_WIDTH, buses + [gates, drains, spares])
+    via1(d, width - RAIL_WIDTH, floor - SHIELD_WIDTH, width, floor)
+    d.box("met1", width - RAIL_WIDTH, floor - SHIELD_WIDTH, width, floor)
 
     # ports: inputs and gates on the left, outputs on the right
     for net in ("fp", "fn"):
         low, high = buses[0].at(net)
         d.pin("met2", net, 0, low, 0.4, high)
     for net in GATES:
-        d.pin("met2", net, 0, gates.at(net)[0], 0.4, gates.at(net)[1])
+        low, high = gates.at(net)
+        d.pin("met2", net, 0, low, 0.4, high)
     for net in DRAINS:
-        d.pin("met2", net, width - 0.4, drains.at(net)[0], width, drains.at(net)[1])
+        low, high = drains.at(net)
+        d.pin("met2", net, width - 0.4, low, width, high)
     d.pin("met1", "vss", 0, -1.0, RAIL_WIDTH, 0)
     return d
 
