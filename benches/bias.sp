@@ -64,7 +64,15 @@ let sink_cascode_margin_v    = @m.xdut.xbias.xcsink.msky130_fd_pr__nfet_01v8[vds
 * PMOS tail branch and its cascode
 let tail_mirror_margin_v     = abs(@m.xdut.xbias.xptail.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xbias.xptail.msky130_fd_pr__pfet_01v8[vdsat])
 let tail_cascode_margin_v    = abs(@m.xdut.xbias.xpctail.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xbias.xpctail.msky130_fd_pr__pfet_01v8[vdsat])
-foreach name reference_tail_margin_v tail_replica_margin_v tail_bypass_ua sink_margin_v sink_cascode_margin_v tail_mirror_margin_v tail_cascode_margin_v
+
+* PMOS branches of VB1 and VB3 and their cascodes
+let vb1_mirror_margin_v      = abs(@m.xdut.xbias.xpvb1.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xbias.xpvb1.msky130_fd_pr__pfet_01v8[vdsat])
+let vb1_cascode_margin_v     = abs(@m.xdut.xbias.xpcvb1.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xbias.xpcvb1.msky130_fd_pr__pfet_01v8[vdsat])
+let vb3_mirror_margin_v      = abs(@m.xdut.xbias.xpvb3.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xbias.xpvb3.msky130_fd_pr__pfet_01v8[vdsat])
+let vb3_cascode_margin_v     = abs(@m.xdut.xbias.xpcvb3.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xbias.xpcvb3.msky130_fd_pr__pfet_01v8[vdsat])
+let vb1_branch_ua            = 1e6*abs(@m.xdut.xbias.xpcvb1.msky130_fd_pr__pfet_01v8[id])
+let vb3_branch_ua            = 1e6*abs(@m.xdut.xbias.xpcvb3.msky130_fd_pr__pfet_01v8[id])
+foreach name reference_tail_margin_v tail_replica_margin_v tail_bypass_ua sink_margin_v sink_cascode_margin_v tail_mirror_margin_v tail_cascode_margin_v vb1_mirror_margin_v vb1_cascode_margin_v vb3_mirror_margin_v vb3_cascode_margin_v vb1_branch_ua vb3_branch_ua
   print $name
 end
 .endc
