@@ -116,35 +116,36 @@ xgknee  vknee   enb    vss     vss  sky130_fd_pr__nfet_01v8  l=0.15 w=1 nf=1
 * Each VB is a replica of its pair at the same current density, so the
 * pair's source sits where the replica's does. A plain diode did not
 * track: its strong-inversion VGS falls at 0 C while the pair's rises.
-* Under the replica, a knee device (six knee units carrying 4.3 units
+* Under the replica, a knee device (three knee units carrying 2.4 units
 * of current) sits just below saturation, so its VDS follows the tails'
 * own saturation voltage over corners. A resistor alone moved with the
 * resistor corner and left 60 mV more tail VDS at ss_hot than at
 * ff_hot, which cost the output pair its headroom at ss_hot.
-* 144 uA each, since VB3 must charge about 12 pF of coupling caps at wake-up
-xpvb1   dpvb1  pgate  vdd    vdd  sky130_fd_pr__pfet_01v8  l=0.5 w=52 nf=13
-+ ad={6*4*0.29} as={7*4*0.29} pd={2*6*(4+0.29)} ps={2*7*(4+0.29)}
-xpcvb1  vb1    vcasp  dpvb1  vdd  sky130_fd_pr__pfet_01v8  l=0.5 w=68 nf=17
-+ ad={8*4*0.29} as={9*4*0.29} pd={2*8*(4+0.29)} ps={2*9*(4+0.29)}
-* driver pair density, 1.5 mA in 120 um
-xdvb1   vb1    vb1    svb1   vss  sky130_fd_pr__nfet_01v8  l=0.15 w=12 nf=3
+* 78 uA each. At wake-up VB3 charges only the two Cc3 through RB3,
+* because the replica copies of RB3 return to VSS.
+xpvb1   dpvb1  pgate  vdd    vdd  sky130_fd_pr__pfet_01v8  l=0.5 w=28 nf=7
++ ad={3*4*0.29} as={4*4*0.29} pd={2*3*(4+0.29)} ps={2*4*(4+0.29)}
+xpcvb1  vb1    vcasp  dpvb1  vdd  sky130_fd_pr__pfet_01v8  l=0.5 w=36 nf=9
++ ad={4*4*0.29} as={5*4*0.29} pd={2*4*(4+0.29)} ps={2*5*(4+0.29)}
+* 4 um fingers as in the pair, at 0.8 of its density
+xdvb1   vb1    vb1    svb1   vss  sky130_fd_pr__nfet_01v8  l=0.15 w=8 nf=2
 + ad={1*4*0.29} as={2*4*0.29} pd={2*1*(4+0.29)} ps={2*2*(4+0.29)}
-xrvb1   svb1   kvb1   vss  sky130_fd_pr__res_high_po  w=1 l=2.1
-xkvb1   kvb1   vknee  vss    vss  sky130_fd_pr__nfet_01v8  l=0.25 w=21 nf=6
-+ ad={3*3.5*0.29} as={4*3.5*0.29} pd={2*3*(3.5+0.29)} ps={2*4*(3.5+0.29)}
+xrvb1   svb1   kvb1   vss  sky130_fd_pr__res_high_po  w=1 l=4.7
+xkvb1   kvb1   vknee  vss    vss  sky130_fd_pr__nfet_01v8  l=0.25 w=10.5 nf=3
++ ad={1*3.5*0.29} as={2*3.5*0.29} pd={2*1*(3.5+0.29)} ps={2*2*(3.5+0.29)}
 xgvb1   vb1    enb    vss    vss  sky130_fd_pr__nfet_01v8  l=0.15 w=1 nf=1
 + ad={1*0.29} as={1*0.29} pd={2*(1+0.29)} ps={2*(1+0.29)}
 
-xpvb3   dpvb3  pgate  vdd    vdd  sky130_fd_pr__pfet_01v8  l=0.5 w=52 nf=13
-+ ad={6*4*0.29} as={7*4*0.29} pd={2*6*(4+0.29)} ps={2*7*(4+0.29)}
-xpcvb3  vb3    vcasp  dpvb3  vdd  sky130_fd_pr__pfet_01v8  l=0.5 w=68 nf=17
-+ ad={8*4*0.29} as={9*4*0.29} pd={2*8*(4+0.29)} ps={2*9*(4+0.29)}
-* output pair density, 1.5 mA in 72 um
-xdvb3   vb3    vb3    svb3   vss  sky130_fd_pr__nfet_01v8  l=0.15 w=7.2 nf=2
-+ ad={1*3.6*0.29} as={2*3.6*0.29} pd={2*1*(3.6+0.29)} ps={2*2*(3.6+0.29)}
-xrvb3   svb3   kvb3   vss  sky130_fd_pr__res_high_po  w=1 l=2.1
-xkvb3   kvb3   vknee  vss    vss  sky130_fd_pr__nfet_01v8  l=0.25 w=21 nf=6
-+ ad={3*3.5*0.29} as={4*3.5*0.29} pd={2*3*(3.5+0.29)} ps={2*4*(3.5+0.29)}
+xpvb3   dpvb3  pgate  vdd    vdd  sky130_fd_pr__pfet_01v8  l=0.5 w=28 nf=7
++ ad={3*4*0.29} as={4*4*0.29} pd={2*3*(4+0.29)} ps={2*4*(4+0.29)}
+xpcvb3  vb3    vcasp  dpvb3  vdd  sky130_fd_pr__pfet_01v8  l=0.5 w=36 nf=9
++ ad={4*4*0.29} as={5*4*0.29} pd={2*4*(4+0.29)} ps={2*5*(4+0.29)}
+* one 4 um finger as in the pair, at 0.93 of its density
+xdvb3   vb3    vb3    svb3   vss  sky130_fd_pr__nfet_01v8  l=0.15 w=4 nf=1
++ ad={4*0.29} as={4*0.29} pd={2*(4+0.29)} ps={2*(4+0.29)}
+xrvb3   svb3   kvb3   vss  sky130_fd_pr__res_high_po  w=1 l=4.5
+xkvb3   kvb3   vknee  vss    vss  sky130_fd_pr__nfet_01v8  l=0.25 w=10.5 nf=3
++ ad={1*3.5*0.29} as={2*3.5*0.29} pd={2*1*(3.5+0.29)} ps={2*2*(3.5+0.29)}
 xgvb3   vb3    enb    vss    vss  sky130_fd_pr__nfet_01v8  l=0.15 w=1 nf=1
 + ad={1*0.29} as={1*0.29} pd={2*(1+0.29)} ps={2*(1+0.29)}
 
