@@ -56,6 +56,8 @@ let reference_tail_margin_v  = @m.xdut.xbias.xdtail.msky130_fd_pr__nfet_01v8[vds
 let tail_replica_margin_v    = @m.xdut.xbias.xrtail.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xbias.xrtail.msky130_fd_pr__nfet_01v8[vdsat]
 * the wake-up clamp beside the replica must stay off
 let tail_bypass_ua           = 1e6*@m.xdut.xbias.xbtail.msky130_fd_pr__nfet_01v8[id]
+* current the drain tracking sink takes from the tail unit
+let drain_sink_ua            = 1e6*@m.xdut.xbias.xsdrn.msky130_fd_pr__nfet_01v8[id]
 
 * first mirror and its cascode
 let sink_margin_v            = @m.xdut.xbias.xsink.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xbias.xsink.msky130_fd_pr__nfet_01v8[vdsat]
@@ -72,7 +74,7 @@ let vb3_mirror_margin_v      = abs(@m.xdut.xbias.xpvb3.msky130_fd_pr__pfet_01v8[
 let vb3_cascode_margin_v     = abs(@m.xdut.xbias.xpcvb3.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xbias.xpcvb3.msky130_fd_pr__pfet_01v8[vdsat])
 let vb1_branch_ua            = 1e6*abs(@m.xdut.xbias.xpcvb1.msky130_fd_pr__pfet_01v8[id])
 let vb3_branch_ua            = 1e6*abs(@m.xdut.xbias.xpcvb3.msky130_fd_pr__pfet_01v8[id])
-foreach name reference_tail_margin_v tail_replica_margin_v tail_bypass_ua sink_margin_v sink_cascode_margin_v tail_mirror_margin_v tail_cascode_margin_v vb1_mirror_margin_v vb1_cascode_margin_v vb3_mirror_margin_v vb3_cascode_margin_v vb1_branch_ua vb3_branch_ua
+foreach name reference_tail_margin_v tail_replica_margin_v tail_bypass_ua drain_sink_ua sink_margin_v sink_cascode_margin_v tail_mirror_margin_v tail_cascode_margin_v vb1_mirror_margin_v vb1_cascode_margin_v vb3_mirror_margin_v vb3_cascode_margin_v vb1_branch_ua vb3_branch_ua
   print $name
 end
 .endc

@@ -71,25 +71,39 @@ xgcasp  vcasp  enb    vss    vss  sky130_fd_pr__nfet_01v8  l=0.15 w=1 nf=1
 + ad={1*0.29} as={1*0.29} pd={2*(1+0.29)} ps={2*(1+0.29)}
 
 * ------------------------------------------------------------------
-* Tail gate, 100 uA
+* Tail gate, 208 uA
 * ------------------------------------------------------------------
-xptail  dptail  pgate  vdd     vdd  sky130_fd_pr__pfet_01v8  l=0.5 w=36 nf=9
-+ ad={4*4*0.29} as={5*4*0.29} pd={2*4*(4+0.29)} ps={2*5*(4+0.29)}
-xpctail vtail   vcasp  dptail  vdd  sky130_fd_pr__pfet_01v8  l=0.5 w=48 nf=12
-+ ad={6*4*0.29} as={7*4*0.29} pd={2*6*(4+0.29)} ps={2*7*(4+0.29)}
+* 4 % above twice the diode, which makes up for the drain tracking sink
+xptail  dptail  pgate  vdd     vdd  sky130_fd_pr__pfet_01v8  l=0.5 w=75 nf=18
++ ad={9*4.16667*0.29} as={10*4.16667*0.29} pd={2*9*(4.16667+0.29)} ps={2*10*(4.16667+0.29)}
+xpctail vtail   vcasp  dptail  vdd  sky130_fd_pr__pfet_01v8  l=0.5 w=100 nf=24
++ ad={12*4.16667*0.29} as={13*4.16667*0.29} pd={2*12*(4.16667+0.29)} ps={2*13*(4.16667+0.29)}
 
 * The tail unit stands under a replica of the driver pair at the pair's
 * density with its gate on VB1, so its drain copies the tails' own VDS.
-xrtail  vtail  vb1    stail  vss  sky130_fd_pr__nfet_01v8  l=0.15 w=8 nf=2
-+ ad={1*4*0.29} as={2*4*0.29} pd={2*1*(4+0.29)} ps={2*2*(4+0.29)}
-* one thirtieth of a tail, 5 um fingers as in the tails
-xdtail  stail  vtail  vss    vss  sky130_fd_pr__nfet_01v8  l=0.25 w=10 nf=2
-+ ad={1*5*0.29} as={2*5*0.29} pd={2*1*(5+0.29)} ps={2*2*(5+0.29)}
+xrtail  vtail  vb1    stail  vss  sky130_fd_pr__nfet_01v8  l=0.15 w=16 nf=4
++ ad={2*4*0.29} as={3*4*0.29} pd={2*2*(4+0.29)} ps={2*3*(4+0.29)}
+* One fifteenth of a tail, 5 um fingers as in the tails. Two fingers
+* ran 1 % high at ss and 0.5 % low at ff against the 60-finger tails.
+xdtail  stail  vtail  vss    vss  sky130_fd_pr__nfet_01v8  l=0.25 w=20 nf=4
++ ad={2*5*0.29} as={3*5*0.29} pd={2*2*(5+0.29)} ps={2*3*(5+0.29)}
 * Holds vtail near 0.9 V while VB1 is still low at wake-up, which keeps
 * the filter input dip near its former depth. In operation it sits
 * 0.5 V from gate to source and passes under 1 uA, all of it into xdtail.
 xbtail  vtail  vtail  stail  vss  sky130_fd_pr__nfet_01v8  l=0.5 w=8 nf=2
 + ad={1*4*0.29} as={2*4*0.29} pd={2*1*(4+0.29)} ps={2*2*(4+0.29)}
+
+* Drain tracking sink. The pairs' drains follow VDD less the load drop,
+* and their VGS falls by DIBL as the drains rise, while the replica's
+* drain sits at vtail. The tails therefore rose 1.1 % over the supply
+* and fell about 1 % with high resistors. This sink takes 5 to 8.5 uA
+* from the tail unit, rising with VDD and falling with the poly sheet,
+* which cancels both.
+xrdrn   vdd    ndrn   vss  sky130_fd_pr__res_high_po  w=0.35 l=175
+xddrn   ndrn   ndrn   nsrc   vss  sky130_fd_pr__nfet_01v8  l=2 w=2 nf=1
++ ad={2*0.29} as={2*0.29} pd={2*(2+0.29)} ps={2*(2+0.29)}
+xsdrn   vtail  ndrn   vss    vss  sky130_fd_pr__nfet_01v8  l=2 w=2 nf=1
++ ad={2*0.29} as={2*0.29} pd={2*(2+0.29)} ps={2*(2+0.29)}
 xgtail  vtail  enb    vss    vss  sky130_fd_pr__nfet_01v8  l=0.15 w=1 nf=1
 + ad={1*0.29} as={1*0.29} pd={2*(1+0.29)} ps={2*(1+0.29)}
 xgstail stail  enb    vss    vss  sky130_fd_pr__nfet_01v8  l=0.15 w=1 nf=1
@@ -130,7 +144,7 @@ xpcvb1  vb1    vcasp  dpvb1  vdd  sky130_fd_pr__pfet_01v8  l=0.5 w=36 nf=9
 * 4 um fingers as in the pair, at 0.8 of its density
 xdvb1   vb1    vb1    svb1   vss  sky130_fd_pr__nfet_01v8  l=0.15 w=8 nf=2
 + ad={1*4*0.29} as={2*4*0.29} pd={2*1*(4+0.29)} ps={2*2*(4+0.29)}
-xrvb1   svb1   kvb1   vss  sky130_fd_pr__res_high_po  w=1 l=4.7
+xrvb1   svb1   kvb1   vss  sky130_fd_pr__res_high_po  w=1 l=4.9
 xkvb1   kvb1   vknee  vss    vss  sky130_fd_pr__nfet_01v8  l=0.25 w=10.5 nf=3
 + ad={1*3.5*0.29} as={2*3.5*0.29} pd={2*1*(3.5+0.29)} ps={2*2*(3.5+0.29)}
 xgvb1   vb1    enb    vss    vss  sky130_fd_pr__nfet_01v8  l=0.15 w=1 nf=1
@@ -143,7 +157,7 @@ xpcvb3  vb3    vcasp  dpvb3  vdd  sky130_fd_pr__pfet_01v8  l=0.5 w=36 nf=9
 * one 4 um finger as in the pair, at 0.93 of its density
 xdvb3   vb3    vb3    svb3   vss  sky130_fd_pr__nfet_01v8  l=0.15 w=4 nf=1
 + ad={4*0.29} as={4*0.29} pd={2*(4+0.29)} ps={2*(4+0.29)}
-xrvb3   svb3   kvb3   vss  sky130_fd_pr__res_high_po  w=1 l=4.5
+xrvb3   svb3   kvb3   vss  sky130_fd_pr__res_high_po  w=1 l=4.8
 xkvb3   kvb3   vknee  vss    vss  sky130_fd_pr__nfet_01v8  l=0.25 w=10.5 nf=3
 + ad={1*3.5*0.29} as={2*3.5*0.29} pd={2*1*(3.5+0.29)} ps={2*2*(3.5+0.29)}
 xgvb3   vb3    enb    vss    vss  sky130_fd_pr__nfet_01v8  l=0.15 w=1 nf=1
