@@ -190,7 +190,7 @@ def document(config_path, runs):
         "",
         "The macro is simulated at the crossings of process, passives, temperature and supply that the "
         "specification's ranges allow and the locked corners leave out. Every figure comes from the "
-        "schematic with estimated wire loads, through "
+        "drawn core as extracted, inside the other blocks as schematics with estimated wire loads, through "
         f"`signoff sim {config_path} BENCH --corner NAME` with the bias, ac, select and change benches, "
         "each run once. The ac bench runs with `--samples 0`, so its step error carries no mismatch.",
         "",
