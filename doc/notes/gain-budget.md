@@ -88,3 +88,26 @@ ss_cold against 75 ohm), and the neutralizing capacitors add load on MP
 (311 fF against 299 fF), so neither was kept. The miss stays listed until
 the corner work, where a lower-impedance filter end or a larger share of
 the power budget for the driver are the next candidates.
+
+## With the drawn core
+
+The target of revision 3 is at least -5 dB of select.gain_db at every
+corner and crossing with the extracted core. The steps below were each run
+with `signoff sim signoff/phase_shifter.toml select --corner ff_hot --at
+vdd=1.62`, the worst case, in the order in which they were made.
+
+| Step                                                      | Gain, dB | View      |
+|-----------------------------------------------------------|----------|-----------|
+| first build                                               | -6.52    | schematic |
+| bottom-plate estimates from the kit's coefficients        | -3.99    | schematic |
+| first drawing of the core, extracted                      | -6.27    | extracted |
+| bias holding 3 mA over supply                             | -5.53    | extracted |
+| core drawn again with shorter wiring                      | -4.94    | extracted |
+| bias repairs of the second design review                  | -4.96    | extracted |
+
+The extracted wiring (21 to 30 fF a node after the second drawing, 27 to
+38 fF after the first) costs about 1.9 dB at this crossing against the
+schematic without wire estimates. The target now holds with 0.04 dB to
+spare, and the project's row gain_supply_ends keeps it at 1.62 and 1.98 V
+at every locked corner. The small-signal budget of the architecture
+(0 dB at tt) is still missed and stays listed.
