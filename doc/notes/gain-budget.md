@@ -106,8 +106,10 @@ vdd=1.62`, the worst case, in the order in which they were made.
 | bias repairs of the second design review                  | -4.96    | extracted |
 
 The extracted wiring (21 to 30 fF a node after the second drawing, 27 to
-38 fF after the first) costs about 1.9 dB at this crossing against the
-schematic without wire estimates. The target now holds with 0.04 dB to
+38 fF after the first) is what the drawn core costs. At tt the core loses
+17.5 dB from FP, FN to MP, MN as extracted, against 16.0 dB as a schematic
+without wire estimates (`signoff sim signoff/ps_core.toml core --corner
+tt`, with and without --schematic). The target now holds with 0.04 dB to
 spare, and the project's row gain_supply_ends keeps it at 1.62 and 1.98 V
 at every locked corner. The small-signal budget of the architecture
 (0 dB at tt) is still missed and stays listed.
