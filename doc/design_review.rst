@@ -34,9 +34,10 @@ The serious findings are listed in the following table.
        does not hold (see the gain note); the driver tail was raised to 3 mA.
      - ac bench gain_ss_db; select bench gain_db at every corner
      - gain_ss_db -3.3 dB tt, -4.6 dB ss_hot; gain_db -3.7 dB tt,
-       -4.9 dB worst (ss_hot), limit -6 dB; -6.52 dB at ff, low passives,
-       85 C, 1.62 V and -6.06 dB at ff, high passives, 85 C, 1.62 V
-       (Crossing runs of the phase shifter, section 2)
+       -4.9 dB worst (ss_hot), limit -6 dB, in the first build; -6.52 dB
+       at ff, low passives, 85 C, 1.62 V and -6.06 dB at ff, high
+       passives, 85 C, 1.62 V in the first crossing runs. After the corner
+       work see G2 and G5 in section 4.
    * - R2
      - Gain judged at 200 mVpp compresses by 0.5 to 0.9 dB, so a
        small-signal figure is optimistic.
@@ -119,8 +120,9 @@ The other findings are listed in the following table.
      - Poles at 1.72, 2.45 and 3.4 GHz.
      - ac bench at ss_hot and ff_hot; crossings
      - step error 0.38 deg at ss_hot and 0.61 deg at ff_hot over 30
-       samples; 0.33 deg without mismatch at the crossings (Crossing runs
-       of the phase shifter, section 2)
+       samples in the first build; with the drawn core 0.44 deg without
+       mismatch at the crossings (Crossing runs of the phase shifter,
+       section 2)
    * - R10
      - The step error budget added to 4.5 deg.
      - minor
@@ -151,7 +153,9 @@ A later reading of revision 2 and the specification raised one case.
      - Once ps_core is drawn, every phase_shifter bench, the model's
        included, instantiates the extracted ps_core and fails if it is
        missing. The wire-load estimates stay until then.
-     - not built yet; listed in signoff/pending as extracted_core_rows
+     - closed: signoff/phase_shifter.toml gives ps_core its layout, so
+       every bench simulates the extracted core, and a missing layout
+       fails the run (CI on commit 7ff1110)
 
 3 Review of the changes after the first build
 =============================================
@@ -251,3 +255,323 @@ wake-up; the wake bench now prints it and reads -0.14 V at tt, -0.17 V at
 ss_cold and -0.12 V at ff_hot, too little to forward-bias the switch
 junctions. Extraction, mismatch, the 200 mVpp gain, the ripple bench, the
 decoder and the other crossings were not part of that review.
+
+4 Review of the first transistor build
+======================================
+
+A reviewer with no part in the design read the landed netlists, benches
+and waveforms of the first transistor build with the specification and
+revision 2, and ran single-corner simulations. Its findings G1 to G7 were
+taken into revision 3 of Architecture of the 2-bit quadrature-select
+phase shifter (section 11). Each is listed below with the fix made here
+and the run that covers it. Figures marked CI come from the ``signoff
+run`` of ``.ci/run`` on a clean clone of commit 7ff1110, with the drawn
+core simulated as extracted; the others name their run.
+
+The findings are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 25 8 27 15 20
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Figure here
+   * - G1
+     - At ff, low passives, 85 C the tails fell 8 % from 1.98 to 1.62 V,
+       and every tail ran 3 to 13 % under 3 mA, because the reference
+       sink, the PMOS mirrors and the tail diode worked at other voltages
+       than the devices that they set.
+     - serious
+     - Cascoded NMOS and wide-swing PMOS mirrors; a reference tail unit
+       under a replica of the driver pair, so that its drain copies the
+       tails' VDS; VB1 and VB3 from pair replicas on a resistor and a knee
+       device; a small sink that follows VDD and the resistor corner
+       (notes: Tail currents that moved with the supply; Tails at the
+       crossings).
+     - bias bench at 1.62 and 1.98 V at every corner and crossing
+     - tails 2.944 to 3.057 mA, VDS at least 104 mV above saturation
+       (``signoff sim ... bias --at vdd=1.62,1.98``, every corner and
+       crossing)
+   * - G2
+     - Bottom-plate estimates of 3 % were 3.5 times the kit's extraction,
+       and Cc3 and its copies had the bottom plate on MP against their
+       comment.
+     - serious
+     - Every estimate outside the core from the kit's met3 coefficients
+       plus its route, written beside it; Cc3 and its copies with the top
+       plate on MP and the replica nodes.
+     - select bench at ff_hot with 1.62 V
+     - -6.52 dB before and -3.99 dB after, on the schematic
+       (``signoff sim ... select --corner ff_hot --at vdd=1.62``)
+   * - G3
+     - Each 50 fF on a filter output costs about 1 dB, and the load on MP
+       was not accounted for.
+     - serious
+     - The load on MP was listed element by element (note: Load on the
+       filter outputs). The Cc3 plate was the cut that paid; a narrower
+       output pair and narrower switches bought 0.1 dB or less and were
+       not kept. The replica input MIM went to 88 fF.
+     - ac bench capacitance print on MP and on a replica node
+     - 302.5 fF on MP against 301.3 fF on a connected replica node at
+       tt; the two agree within 4.5 % at every corner (296.2 against
+       309.5 fF at ss_hot), CI
+   * - G4
+     - The replica bias resistors hung on VB3, which pumped the
+       unselected replica nodes to 1.16 V at wake-up; the first change of
+       state then erred by 2.3 deg after 20 ns at ss_hot.
+     - serious
+     - The copies of RB3 return to VSS. The change bench raises EN, waits,
+       then steps through the states, and the project's row state_change
+       holds the error 20 ns after each change to 1 deg.
+     - change bench, state_change row at every corner
+     - 1.17 deg at ss_hot before the fix (``signoff sim ... change
+       --corner ss_hot``); 0.17 deg worst (ss_hot) after the fix, CI
+   * - G5
+     - The crossings had not been run, and the gain row missed at ff, low
+       passives, 85 C, 1.62 V.
+     - serious
+     - crossings/phase_shifter.toml adds six crossings to the locked
+       corners, ``make crossings`` runs the bias, ac, select and change
+       benches there, and Crossing runs of the phase shifter keeps the
+       table. The project's row gain_supply_ends holds the gain to -5 dB at
+       1.62 and 1.98 V at every locked corner, which takes in two of the
+       crossings.
+     - make crossings; gain_supply_ends row
+     - every row met at every crossing, gain -4.96 dB worst (ff, low
+       passives, 85 C, 1.62 V); gain_supply_ends -4.96 dB worst (ff_hot at 1.62 V), CI
+   * - G6
+     - Once the core is drawn, the routes between blocks are in no
+       netlist, and 4 fF of one-sided coupling between phase lines costs
+       about 1 deg.
+     - moderate
+     - Route estimates in the top level (FP and FN 5 fF, MP, MN and the
+       replica nodes 6.5 fF each). The core puts a vss shield beside every
+       phase track in the filter buses and between the drain lines of the
+       switch rows, with one track order for all four phases.
+     - core bench on the extracted core; phase_step_error on the whole
+       circuit with the extracted core
+     - core_step_error 0.15 to 0.18 deg (signoff/ps_core.toml, CI);
+       phase_step_error 0.61 deg worst (ff_hot, sample 22), CI
+   * - G7
+     - No feedback amplifier or self-biased block.
+     - note
+     - The design has no feedback amplifier and no self-biased block: every
+       bias node, the cascode gates included, is fed from the reference or
+       from an always-on source, so no stability or start-up row applies.
+     - none
+     - none
+
+The bias bench's operating points at ss_cold, ss_hot and the low-supply
+crossings (finding R8) are listed in the following table, in volts, with
+the tail currents and IDD in mA. The tail margins are each tail's VDS less
+its saturation voltage. They come from ``signoff sim
+signoff/phase_shifter.toml bias`` at the locked corners (``--at vdd=1.62``
+for ff_hot) and ``signoff sim crossings/phase_shifter.toml bias`` at the
+crossing.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - VB1
+     - VB3
+     - Tail gate
+     - Driver drain
+     - Driver tail
+     - Output drain
+     - Output tail
+     - Tails, mA
+     - Tail margins
+     - IDD, mA
+   * - ss_cold, 1.62 V
+     - 1.157
+     - 1.205
+     - 0.833
+     - 0.766
+     - 0.275
+     - 0.667
+     - 0.274
+     - 3.007, 3.006
+     - 0.158, 0.158
+     - 6.54
+   * - ss_hot, 1.62 V
+     - 1.139
+     - 1.192
+     - 0.802
+     - 0.729
+     - 0.287
+     - 0.624
+     - 0.286
+     - 3.020, 3.018
+     - 0.137, 0.136
+     - 6.57
+   * - ff_hot at 1.62 V
+     - 1.032
+     - 1.082
+     - 0.770
+     - 0.953
+     - 0.276
+     - 0.876
+     - 0.274
+     - 2.983, 2.979
+     - 0.132, 0.130
+     - 6.49
+   * - ss, low passives, 85 C, 1.62 V
+     - 1.091
+     - 1.146
+     - 0.803
+     - 0.950
+     - 0.255
+     - 0.869
+     - 0.259
+     - 3.015, 3.023
+     - 0.104, 0.108
+     - 6.57
+
+5 Review of the changes after the corner work
+=============================================
+
+The corner work changed the plan in five places (D1 to D5 below). They
+were written up with their figures and given, with the specification and
+revision 3 and the new bias netlist, to a reviewer who had no part in the
+design. The reviewer rebuilt the chain around the bias in ngspice sketches
+of its own (ideal reference, the plan's sizes), checked them against the
+figures given, and ran mismatch loops of 30 seeds.
+
+The changes are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 50 45
+
+   * - Id
+     - Change
+     - Reason
+   * - D1
+     - ps_bias with cascoded mirrors, a reference tail unit under a driver
+       pair replica, VB1 and VB3 on a resistor and a knee device, and a
+       clamp on vtail at wake-up. With EN low, vcasn rests at VDD through
+       an always-on source and draws nothing, instead of being grounded.
+     - G1. A grounded vcasn delayed wake-up from 71 to 98 ns.
+   * - D2
+     - Replica resistors to VSS, replica input MIM 88 fF, Cc3 top plate on
+       MP.
+     - G3, G4.
+   * - D3
+     - Estimates outside the core from the kit's coefficients.
+     - G2, G6.
+   * - D4
+     - The drawn core, with each stage's resistors split into parallel
+       halves and its capacitors into two units in common centroid, and
+       shields between the phase tracks.
+     - The specification's drawn core.
+   * - D5
+     - The gain target of -5 dB at every corner and crossing with the
+       extracted core.
+     - Revision 3.
+
+The faults that the reviewer showed are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix or reason
+     - Test or run, and status
+   * - H1
+     - Gain at ff, low passives, 85 C, 1.62 V read -5.53 dB with the first
+       drawing of the core, against the -5 dB target. In the sketch the
+       worst of 30 mismatch draws there lies 0.62 dB below nominal, about
+       -6.1 dB.
+     - moderate
+     - The core was drawn again with shorter tracks and strips and the
+       switches in two rows, which took the wiring on each node from 27 to
+       38 fF down to 21 to 30 fF (note: Extracted core wiring is far above
+       the estimates). With mismatch the -5 dB target does not hold at this
+       crossing, but the -6 dB row does. The gain rows are judged without
+       mismatch.
+     - -4.96 dB at that crossing (``signoff sim ... select --corner ff_hot
+       --at vdd=1.62``); with 30 fixed-seed mismatch samples (``--samples
+       30``) -5.82 to -4.62 dB, sigma 0.31 dB; gain_supply_ends row in CI
+   * - H2
+     - Both tails follow one reference unit of 2.5 um2, so over 30 mismatch
+       draws the tail current spread by 4.4 % (sigma).
+     - moderate
+     - The reference unit and its replica were doubled. The bias bench
+       with 30 samples at tt reads a sigma of 3.8 % (driver) and 4.5 %
+       (output), of which about 2.8 % is the bench's own reference mirror.
+       No row judges the tail current with mismatch, so the rest is left.
+     - ``signoff sim ... bias --corner tt --samples 30``; open
+   * - H3
+     - Power at tt was 11.80 mW, 0.2 mW under the row, and the bias took
+       0.56 mA against its 0.4 mA budget.
+     - moderate
+     - The VB branches went from 144 to 78 uA, which saved 0.23 mW, and
+       that power was spent on the doubled reference unit and the sink that
+       H4 needed. The bias budget is restated at 0.56 mA, since the power
+       row is met.
+     - power 11.81 mW at tt, CI
+   * - H4
+     - At the crossings the tails left the 2 % window (2.904 mA at ff,
+       high passives, 0 C, 1.62 V) and the margin fell to 87 mV (ss, low
+       passives, 85 C, 1.62 V).
+     - minor
+     - VB resistors longer, the reference unit doubled, and a sink from a
+       poly resistor on VDD that cancels the tails' supply and resistor
+       dependence (note: Tails at the crossings).
+     - bias bench at every crossing: 2.944 to 3.057 mA, 104 mV least
+   * - H5
+     - VB3 settles to 2 % in 146 to 189 ns against the 40 ns budget on
+       which the 100 ns wake budget rests.
+     - minor
+     - The wake row is read as phase and holds with margin, so the bias
+       settling budget is restated from the wake bench. With the halved VB
+       branches VB1 and VB3 slew more slowly.
+     - wake row 47 to 83 ns, CI; VB1 and VB3 settle to 2 % in 140 to
+       173 ns (wake bench, CI). Bias settling budget restated at 180 ns
+       at every corner.
+   * - H6
+     - The decoder's output edge read 207 ps at ss_hot against 200 ps,
+       because the drawn core's gate lines are longer.
+     - minor
+     - Output inverters 20 % wider.
+     - select bench: 186 ps at ss_hot, 188 ps at ss_cold
+   * - H7
+     - The PMOS cascodes of the VB branches leave saturation at ss_hot with
+       1.62 V, which lowers the supply rejection of VB1 and VB3.
+     - note
+     - Accepted. The ripple bench at ss_hot covers it.
+     - -46.7 dBc at ss_hot against the -40 dBc row, CI; the
+       architecture's -50 dBc budget is missed at ss_hot and at ss_cold
+       (-49.9 dBc), listed in signoff/pending
+   * - H8
+     - res_high_po is used at widths (1, 2 and 4 um) other than the
+       kit's characterised ones (0.35, 0.69, 1.41, 2.85, 5.73 um).
+     - note
+     - Not changed in this build. The kit's model is continuous in width
+       and both rule decks accept the widths, but only the listed widths
+       carry characterisation. At those widths a 500 ohm filter resistor
+       of two parallel halves is either 1.41 um wide (8.8 um2 in all,
+       under the 15 um2 that the architecture sets for matching) or
+       2.85 um wide (43 um2, about twice today's poly area and its
+       capacitance on the filter nodes, which the -5 dB target cannot
+       carry now). Listed in signoff/pending.
+     - open
+
+The reviewer also checked these cases and found them to hold: standby at
+ff_hot with the reference counted draws 16 nA in the sketch; every bias
+node starts from the reference or an always-on source and settles without
+overshoot, and no loop closes through VB1 or vknee; at EN rising the tails
+never exceed their final current and the filter nodes dip at most 71 mV
+below VSS; the clamp on vtail carries under 1 uA in operation; the pairs
+keep 0.38 V of gate-drain headroom against a 0.74 V threshold at ss_hot;
+the replica nodes sit at VSS, so a change of state moves no charge. The
+extracted core itself, the ripple transient, compression and the model
+were not part of that review.

@@ -15,34 +15,38 @@ ps_ppf and ps_mux together form ps_core, which is drawn as one layout and signed
 
 ## 2 Results
 
-The following table gives every row of the specification with its worst figure from `signoff run signoff/phase_shifter.toml` on this commit, over the corners tt (1.8 V, 27 C), ss_cold (1.62 V, 0 C), ss_hot (1.62 V, 85 C) and ff_hot (1.98 V, 85 C). The view is the schematic with estimated wire loads and junction areas, as it stood before the core was drawn. The estimates have since left ps_ppf and ps_mux, and section 5 gives the drawn core's figures. The step error takes 30 fixed-seed mismatch samples at each corner.
+The following table gives every row of the specification, and the project's own rows, with its worst figure from `signoff run signoff/phase_shifter.toml` in `.ci/run` on a clean clone of commit 7ff1110. The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, 0 C), ss_hot (1.62 V, 85 C) and ff_hot (1.98 V, 85 C). The view is the drawn core (ps_core) as extracted, inside the other blocks as schematics with estimated wire loads and junction areas. The step error takes 30 fixed-seed mismatch samples at each corner.
 
 | Row | Limit | Worst | Corner | Bench | Status |
 |---|---|---|---|---|---|
-| Phase step error, 2.3 to 2.6 GHz, with mismatch | at most 5 deg | 0.61 deg | ff_hot, sample 16 | ac | met, schematic |
-| Gain spread across states, 2.3 to 2.6 GHz | at most 1 dB | 0.062 dB | ff_hot | ac | met, schematic |
-| Gain at 2.44 GHz, 200 mVpp, worst state | at least -6 dB | -4.9 dB | ss_hot | select | met, schematic |
-| Wake-up to within 5 deg of final phase | at most 200 ns | 72 ns | ss_hot | wake | met, schematic |
-| Sidebands from 20 mVpp ripple at 10 MHz | at most -40 dBc | -48.7 dBc | ss_hot | ripple | met, schematic |
-| Powered-down supply current | at most 2 uA | 0.012 uA | ff_hot | standby | met, schematic |
-| Power | at most 12 mW | 11.0 mW | tt | select | met, schematic |
-| Whole circuit, four states, typical | at most 5 deg | 0.13 deg | tt | select | met, schematic |
-| Whole circuit, four states, every corner | at most 5 deg | 0.32 deg | ff_hot | select | met, schematic |
+| Phase step error, 2.3 to 2.6 GHz, with mismatch | at most 5 deg | 0.61 deg | ff_hot, sample 22 | ac | met, extracted core |
+| Gain spread across states, 2.3 to 2.6 GHz | at most 1 dB | 0.050 dB | ff_hot | ac | met, extracted core |
+| Gain at 2.44 GHz, 200 mVpp, worst state | at least -6 dB | -3.74 dB | ss_hot | select | met, extracted core |
+| Wake-up to within 5 deg of final phase | at most 200 ns | 83 ns | ss_hot | wake | met, extracted core |
+| Sidebands from 20 mVpp ripple at 10 MHz | at most -40 dBc | -46.7 dBc | ss_hot | ripple | met, extracted core |
+| Powered-down supply current | at most 2 uA | 0.028 uA | ff_hot | standby | met, extracted core |
+| Power | at most 12 mW | 11.81 mW | tt | select | met, extracted core |
+| Whole circuit, four states, typical | at most 5 deg | 0.25 deg | tt | select | met, extracted core |
+| Whole circuit, four states, every corner | at most 5 deg | 0.43 deg | ff_hot | select | met, extracted core |
 | Model against extracted transistors | at most 2 deg | | | model | not built |
 | Decoder RTL bench failures | 0 | | | logic | not built |
 | Decoder flow slack | at least 0 ns | | | flow | not built |
 | Decoder flow violations | 0 | | | flow | not built |
+| Gain at 1.62 and 1.98 V, every corner (project's row) | at least -5 dB | -4.96 dB | ff_hot at 1.62 V | select | met, extracted core |
+| Phase error 20 ns after a change of state that follows a wake-up (project's row) | at most 1 deg | 0.17 deg | ss_hot | change | met, extracted core |
 
-The figures of the same run at each corner are given in the next table. Gain is the transient figure (select.gain_db); the small-signal figure (ac.gain_ss_db) is beside it.
+The figures of the same run at each corner are given in the next table. Gain is the transient figure (select.gain_db), and the small-signal figure (ac.gain_ss_db) is beside it. The step error is the worst of the 30 samples.
 
-| Corner | Step error, deg | Gain, dB | Small-signal gain, dB | Wake-up, ns | Sidebands, dBc | Standby, uA |
-|---|---|---|---|---|---|---|
-| tt | 0.35 | -3.7 | -3.3 | 57 | -51.6 | 0.0003 |
-| ss_cold | 0.23 | -3.3 | -2.9 | 70 | -49.8 | 0.0001 |
-| ss_hot | 0.38 | -4.9 | -4.6 | 72 | -48.7 | 0.0013 |
-| ff_hot | 0.61 | -4.6 | -4.3 | 46 | -50.6 | 0.012 |
+| Corner | Step error, deg | Gain, dB | Small-signal gain, dB | Wake-up, ns | Sidebands, dBc | Standby, uA | State change, deg |
+|---|---|---|---|---|---|---|---|
+| tt | 0.47 | -2.23 | -1.91 | 62 | -54.1 | 0.0004 | 0.05 |
+| ss_cold | 0.32 | -1.78 | -1.42 | 80 | -49.9 | 0.0001 | 0.11 |
+| ss_hot | 0.29 | -3.74 | -3.42 | 83 | -46.7 | 0.0016 | 0.17 |
+| ff_hot | 0.61 | -3.45 | -3.17 | 47 | -52.1 | 0.028 | 0.04 |
 
-The macro is not signed off. `signoff run` ends in SIGNOFF OPEN, because the rows and parts in signoff/pending are not built yet (the extracted core in the whole-circuit benches, the Verilog-A model, the decoder's RTL and flow, and three of the planted faults). Only a last line of SIGNOFF PASS is signed off.
+The crossings that the ranges allow beyond the four corners (slow devices with low passives, fast devices with high passives, each supply end and temperature) were run once outside CI by `make crossings`. Every row holds there, and the worst gain is -4.96 dB at ff, low passives, 85 C, 1.62 V (Crossing runs of the phase shifter, section 2).
+
+The macro is not signed off. `signoff run signoff/phase_shifter.toml` ends in SIGNOFF OPEN, because the rows and parts in signoff/pending are not built yet (the Verilog-A model, the decoder's RTL and flow, two of the planted faults and the datasheet). `signoff run signoff/ps_core.toml` ends in SIGNOFF PASS. Only a last line of SIGNOFF PASS is signed off.
 
 ## 3 Ports
 
@@ -53,7 +57,7 @@ The top subcircuit is `phase_shifter INP INN OUTP OUTN SEL1 SEL0 EN IBIAS VDD VS
 | INP, INN | input | RF input, AC-coupled on chip, from 50 ohm per side at 0 V common mode |
 | OUTP, OUTN | output | RF output, AC-coupled on chip, into 1 kohm and 200 fF per side |
 | SEL1, SEL0 | input | state code, CMOS levels |
-| EN | input | high for operation; low turns off every tail and mirror, grounds VB1, VB3, the tail gates and every switch gate |
+| EN | input | high for operation; low turns off every tail and mirror, grounds VB1, VB3, the tail gates and every switch gate; the NMOS cascode gate and the PMOS mirror gate then rest at VDD and draw nothing |
 | IBIAS | input | sinks 20 uA; with EN low the path to VSS opens and the pin floats up |
 | VDD, VSS | supply | 1.62 to 1.98 V |
 
@@ -102,7 +106,7 @@ The following table gives the figures of `signoff run signoff/ps_core.toml`, whi
 | Wiring on each replica node | 21.5 to 21.8 fF |
 | Core step error, limit 1.5 deg | 0.16 deg tt, 0.15 deg ss_hot, 0.18 deg ff_hot |
 
-The wiring is still several times the estimates that the schematic carried, and it costs gain. The core loses 17.5 dB from FP, FN to MP, MN at tt against 16.6 dB with the estimates. The select bench of the whole circuit, run by `signoff sim` with the extracted core in place of ps_core, gives -2.21 dB at tt, -3.64 dB at ss_hot and -4.94 dB at ff_hot with 1.62 V (design note: Extracted core wiring is far above the estimates).
+The wiring is still several times the estimates that the schematic carried, and it costs gain. At tt the core loses 17.5 dB from FP, FN to MP, MN as extracted, against 16.0 dB as a schematic without wire estimates (`signoff sim signoff/ps_core.toml core --corner tt`, with and without --schematic). The whole-circuit figures of section 2 are taken with this extracted core (design note: Extracted core wiring is far above the estimates).
 
 ## 6 Files
 
@@ -132,7 +136,7 @@ Two commands do all the set-up and the work on a fresh machine:
 
 `make crossings` runs the bias, ac (without mismatch samples), select and change benches once at each crossing of crossings/phase_shifter.toml, four at a time (`CROSSING_JOBS=2` for fewer), and writes doc/crossings.md from their printed figures. That configuration lies outside signoff/, so CI does not run it.
 
-The whole of `.ci/run` took 111 s on 8 cores in a clean clone, of which the spec check of `signoff run` took 90 s. That time was taken before the change bench was added, and has not been measured since. One bench at tt through `signoff sim` took the following times on the same machine.
+The whole of `.ci/run` took 343 s on 8 cores in a clean clone of commit 7ff1110, of which the spec check of phase_shifter took 283 s and its planted fault 27 s, and the checks of signoff/ps_core.toml 11 s together. One bench at tt through `signoff sim` took the following times on the same machine. They were taken on the first build, and the change and core benches on the commits that added them.
 
 | Bench | Analysis | Time at tt, s |
 |---|---|---|
