@@ -565,6 +565,12 @@ The faults that the reviewer showed are listed in the following table.
        carry now). Listed in signoff/pending.
      - open
 
+The fixes of H1 to H6 (the second drawing of the core, the doubled
+reference tail unit, the halved VB branches, the sink that follows VDD and
+the resistor corner, and the wider decoder inverters) were made after this
+review and were not reviewed in turn. Their figures come from the runs
+named above and from the CI run.
+
 The reviewer also checked these cases and found them to hold: standby at
 ff_hot with the reference counted draws 16 nA in the sketch; every bias
 node starts from the reference or an always-on source and settles without
