@@ -125,6 +125,7 @@ The wiring is still several times the estimates that the schematic carried, and 
 The project needs these tools:
 - `signoff`, the project's sign-off command, installed on the machine;
 - ngspice 45 and the SKY130 kit under $PDK_ROOT;
+- Magic, Netgen and KLayout, which signoff runs for the core's DRC, LVS and extraction;
 - Python 3 with numpy, pytest and the klayout module (installed by the commands below).
 
 Two commands do all the set-up and the work on a fresh machine:
