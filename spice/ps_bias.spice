@@ -130,11 +130,12 @@ xgknee  vknee   enb    vss     vss  sky130_fd_pr__nfet_01v8  l=0.15 w=1 nf=1
 * Each VB is a replica of its pair at the same current density, so the
 * pair's source sits where the replica's does. A plain diode did not
 * track: its strong-inversion VGS falls at 0 C while the pair's rises.
-* Under the replica, a knee device (three knee units carrying 2.4 units
-* of current) sits just below saturation, so its VDS follows the tails'
-* own saturation voltage over corners. A resistor alone moved with the
-* resistor corner and left 60 mV more tail VDS at ss_hot than at
-* ff_hot, which cost the output pair its headroom at ss_hot.
+* Under the replica, a resistor stands on a knee device (five knee
+* units carrying 2.4 units of current), whose VDS follows the tails' own
+* saturation voltage over corners. The knee is kept in triode: with three
+* units it sat at the edge of saturation, its high output resistance let
+* mismatch move VB1 by 73 mV sigma, and a resistor alone moved with the
+* resistor corner and left 60 mV more tail VDS at ss_hot than at ff_hot.
 * 78 uA each. At wake-up VB3 charges only the two Cc3 through RB3,
 * because the replica copies of RB3 return to VSS.
 xpvb1   dpvb1  pgate  vdd    vdd  sky130_fd_pr__pfet_01v8  l=0.5 w=28 nf=7
@@ -144,9 +145,9 @@ xpcvb1  vb1    vcasp  dpvb1  vdd  sky130_fd_pr__pfet_01v8  l=0.5 w=36 nf=9
 * 4 um fingers as in the pair, at 0.8 of its density
 xdvb1   vb1    vb1    svb1   vss  sky130_fd_pr__nfet_01v8  l=0.15 w=8 nf=2
 + ad={1*4*0.29} as={2*4*0.29} pd={2*1*(4+0.29)} ps={2*2*(4+0.29)}
-xrvb1   svb1   kvb1   vss  sky130_fd_pr__res_high_po  w=1 l=4.9
-xkvb1   kvb1   vknee  vss    vss  sky130_fd_pr__nfet_01v8  l=0.25 w=10.5 nf=3
-+ ad={1*3.5*0.29} as={2*3.5*0.29} pd={2*1*(3.5+0.29)} ps={2*2*(3.5+0.29)}
+xrvb1   svb1   kvb1   vss  sky130_fd_pr__res_high_po  w=1 l=8.75
+xkvb1   kvb1   vknee  vss    vss  sky130_fd_pr__nfet_01v8  l=0.25 w=17.5 nf=5
++ ad={2*3.5*0.29} as={3*3.5*0.29} pd={2*2*(3.5+0.29)} ps={2*3*(3.5+0.29)}
 xgvb1   vb1    enb    vss    vss  sky130_fd_pr__nfet_01v8  l=0.15 w=1 nf=1
 + ad={1*0.29} as={1*0.29} pd={2*(1+0.29)} ps={2*(1+0.29)}
 
@@ -157,9 +158,9 @@ xpcvb3  vb3    vcasp  dpvb3  vdd  sky130_fd_pr__pfet_01v8  l=0.5 w=36 nf=9
 * one 4 um finger as in the pair, at 0.93 of its density
 xdvb3   vb3    vb3    svb3   vss  sky130_fd_pr__nfet_01v8  l=0.15 w=4 nf=1
 + ad={4*0.29} as={4*0.29} pd={2*(4+0.29)} ps={2*(4+0.29)}
-xrvb3   svb3   kvb3   vss  sky130_fd_pr__res_high_po  w=1 l=4.8
-xkvb3   kvb3   vknee  vss    vss  sky130_fd_pr__nfet_01v8  l=0.25 w=10.5 nf=3
-+ ad={1*3.5*0.29} as={2*3.5*0.29} pd={2*1*(3.5+0.29)} ps={2*2*(3.5+0.29)}
+xrvb3   svb3   kvb3   vss  sky130_fd_pr__res_high_po  w=1 l=8.65
+xkvb3   kvb3   vknee  vss    vss  sky130_fd_pr__nfet_01v8  l=0.25 w=17.5 nf=5
++ ad={2*3.5*0.29} as={3*3.5*0.29} pd={2*2*(3.5+0.29)} ps={2*3*(3.5+0.29)}
 xgvb3   vb3    enb    vss    vss  sky130_fd_pr__nfet_01v8  l=0.15 w=1 nf=1
 + ad={1*0.29} as={1*0.29} pd={2*(1+0.29)} ps={2*(1+0.29)}
 
