@@ -583,3 +583,82 @@ keep 0.38 V of gate-drain headroom against a 0.74 V threshold at ss_hot;
 the replica nodes sit at VSS, so a change of state moves no charge. The
 extracted core itself, the ripple transient, compression and the model
 were not part of that review.
+
+6 Review of the repairs after the second review
+===============================================
+
+The repairs of section 5 were written up as a second version of the
+changes, with the bias netlist as it then stood, and given with the
+specification and revision 3 to a second reviewer who had no part in the
+design. The reviewer simulated the bias netlist unchanged inside a chain of
+its own estimate (the plan's pair sizes, loads and coupling capacitors),
+with the kit's mismatch, and matched the project's figures within a few per
+cent.
+
+The faults that the reviewer showed are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix or reason
+     - Test or run, and status
+   * - J1
+     - The knee devices under the VB replicas sat at the edge of
+       saturation, not below it. VB1 and VB3 were then nodes of about
+       10 kohm, and mismatch moved them by 70 mV sigma, with draws up to
+       +0.35 V; at ff, low passives, 85 C, 1.62 V a quarter of the draws
+       squeezed the VB cascodes, and downward draws cut the tail margin
+       to 35 to 65 mV.
+     - serious
+     - Each knee is now five units carrying 2.4 units of current, well in
+       triode, with the VB resistors lengthened to 8.75 and 8.65 um to keep
+       VB1 and VB3 near their values.
+     - bias bench with 30 samples at tt (``signoff sim ... bias --corner
+       tt --samples 30``): VB1 sigma 73 mV before and 13 mV after, VB3 86
+       and 16 mV, least tail margin 0.114 and 0.137 V; every corner and
+       crossing at 1.62 and 1.98 V keeps the tails within 2 % and at least
+       102 mV of margin; closed
+   * - J2
+     - The PMOS cascodes of the VB branches lack headroom at 1.62 V on the
+       slow corners, so VB3 carries the supply ripple (6 % of it at
+       ss_hot).
+     - moderate
+     - Not fixed. It is the cause recorded in the ripple note, whose three
+       attempts did not keep the tail rules. The knee fix raises VB3 at
+       ss_hot by 30 mV and the sidebands there read -45.1 dBc (from
+       -46.7 dBc), against the -40 dBc row.
+     - ripple bench at ss_hot; ripple_budget in signoff/pending
+   * - J3
+     - VB1 and VB3 settle in 125 to 173 ns against the 40 ns budget; with
+       a larger Cin the output tail would overshoot by 66 %.
+     - moderate
+     - The budget is restated from the wake bench (H5), and Cin stays at
+       its drawn value. With the knee fix VB1 and VB3 settle in 143 ns at
+       ss_cold and the wake row reads 78 ns there.
+     - wake bench at every corner in CI; restated
+   * - J4
+     - Power at tt is 11.81 mW against 12 mW, and with the block's own
+       mismatch 12 of 30 draws exceed 12 mW.
+     - minor
+     - Not fixed. The row is stated at nominal and holds; a 50 uA PMOS
+       diode branch is the next candidate.
+     - select power_mw at tt in CI; open
+   * - J5
+     - At wake-up the clamp holds vtail near 1.1 V, not the 0.9 V that its
+       comment stated.
+     - note
+     - Comment corrected.
+     - wake bench vtail_max_v, 1.09 V at ss_cold
+
+The reviewer also checked these cases and found them to hold: the tails at
+nominal over every corner and both supply ends, the clamp current in
+operation, the drain tracking sink over supply and passives, standby at
+ff with both passive corners (15 nA), a 1 us supply ramp with EN high, EN
+low pulses of 30 and 5 ns, and the absence of any bias loop beyond the
+local cascode of the tail reference. The signal path, the layout and the
+wake-up phase were not part of this review. The knee fix was made after it
+and was not reviewed in turn.

@@ -87,7 +87,7 @@ xrtail  vtail  vb1    stail  vss  sky130_fd_pr__nfet_01v8  l=0.15 w=16 nf=4
 * ran 1 % high at ss and 0.5 % low at ff against the 60-finger tails.
 xdtail  stail  vtail  vss    vss  sky130_fd_pr__nfet_01v8  l=0.25 w=20 nf=4
 + ad={2*5*0.29} as={3*5*0.29} pd={2*2*(5+0.29)} ps={2*3*(5+0.29)}
-* Holds vtail near 0.9 V while VB1 is still low at wake-up, which keeps
+* Holds vtail near 1.1 V while VB1 is still low at wake-up, which keeps
 * the filter input dip near its former depth. In operation it sits
 * 0.5 V from gate to source and passes under 1 uA, all of it into xdtail.
 xbtail  vtail  vtail  stail  vss  sky130_fd_pr__nfet_01v8  l=0.5 w=8 nf=2

@@ -20,10 +20,11 @@ crossings).
 
 VB1 and VB3 still come from replicas of their pairs, with the pairs' 4 um
 fingers and near the pair density, in 78 uA branches. Under each replica, a
-resistor (w 1 um, l 4.9 um for VB1 and 4.8 um for VB3) stands on a knee
-device made of three units of a tail-type diode (xdknee, 33 uA). It carries
-2.4 units of current and therefore sits just below saturation, so its VDS
-follows the tails' own saturation voltage over the corners. The states with
+resistor (w 1 um, l 8.75 um for VB1 and 8.65 um for VB3) stands on a knee
+device made of five units of a tail-type diode (xdknee, 33 uA). It carries
+2.4 units of current and therefore works in triode, so its VDS follows the
+tails' own saturation voltage over the corners (section 10 gives the
+change from three units). The states with
 EN low and the start at wake-up are described in the note Enable paths of
 the cascoded bias.
 
@@ -184,3 +185,30 @@ needed them. The supply current less both tails (supply_ma on the bias
 bench, which includes the 20 uA reference) is 0.53 mA at tt with 1.62 V,
 against 0.55 mA before. Wake-up is slower because
 VB1 and VB3 slew at about half the former rate.
+
+## 10 Knee in triode
+
+The second design review showed that the knee of three units sat at the
+edge of saturation rather than below it. VB1 and VB3 then had a source
+resistance of about 10 kohm, and mismatch moved them far (section 7). The
+knee is now five units carrying the same 2.4 units of current, well in
+triode, and the VB resistors are 8.75 and 8.65 um long to keep VB1 and VB3
+near their values. The bias bench with 30 samples at tt (`signoff sim
+signoff/phase_shifter.toml bias --corner tt --samples 30`) reads the spread
+below, with the three-unit knee beside it.
+
+| Figure             | Three units, range | Sigma | Five units, range | Sigma  |
+|--------------------|--------------------|-------|-------------------|--------|
+| VB1, V             | 1.052 to 1.428     | 0.073 | 1.073 to 1.125    | 0.013  |
+| VB3, V             | 1.092 to 1.470     | 0.086 | 1.124 to 1.188    | 0.016  |
+| Driver tail, mA    | 2.729 to 3.218     | 0.114 | 2.726 to 3.218    | 0.114  |
+| Output tail, mA    | 2.736 to 3.327     | 0.135 | 2.738 to 3.218    | 0.120  |
+| Driver margin, V   | 0.124 to 0.431     | 0.063 | 0.137 to 0.181    | 0.009  |
+
+At nominal VB1 and VB3 now follow the resistor corner by about 30 mV
+(1.169 and 1.221 V at ss_hot, 1.010 and 1.061 V at ff_hot with 1.62 V).
+The tails stay within 2 % of 3 mA with at least 102 mV of margin at every
+corner and crossing at 1.62 and 1.98 V (bias bench, `--at vdd=1.62,1.98`).
+The select bench reads -4.89 dB at ff_hot with 1.62 V (from -4.96 dB),
+-3.93 dB at ss_hot (from -3.74 dB) and -2.23 dB at tt, and the ripple bench
+-45.1 dBc at ss_hot (from -46.7 dBc), each from `signoff sim` at that case.
