@@ -156,7 +156,7 @@ A later reading of revision 2 and the specification raised one case.
        missing. The wire-load estimates stay until then.
      - closed: signoff/phase_shifter.toml gives ps_core its layout, so
        every bench simulates the extracted core, and a missing layout
-       fails the run (CI on commit 7ff1110)
+       fails the run (CI on commit a2d9134)
 
 3 Review of the changes after the first build
 =============================================
@@ -226,7 +226,7 @@ The faults that the reviewer showed are listed in the following table.
        filter behind the switch, is 176 fF at tt against the 160 fF budget.
      - ``signoff sim ... select --corner ff_hot --at vdd=1.62``:
        -6.52 dB against -6 dB in the first build; closed by the corner
-       work, -4.96 dB (section 4, G2 and G5)
+       work, -4.89 dB (section 4, G2 and G5)
    * - F2
      - The bias settles far slower than the 40 ns budget, because 150 uA
        must charge about 8 pF on VB3. RB2 with Cc2 is about 23 ns at
@@ -267,7 +267,7 @@ revision 2, and ran single-corner simulations. Its findings G1 to G7 were
 taken into revision 3 of Architecture of the 2-bit quadrature-select
 phase shifter (section 11). Each is listed below with the fix made here
 and the run that covers it. Figures marked CI come from the ``signoff
-run`` of ``.ci/run`` on a clean clone of commit 7ff1110, with the drawn
+run`` of ``.ci/run`` on a clean clone of commit a2d9134, with the drawn
 core simulated as extracted; the others name their run.
 
 The findings are listed in the following table.
@@ -295,7 +295,7 @@ The findings are listed in the following table.
        (notes: Tail currents that moved with the supply; Tails at the
        crossings).
      - bias bench at 1.62 and 1.98 V at every corner and crossing
-     - tails 2.944 to 3.057 mA, VDS at least 104 mV above saturation
+     - tails 2.944 to 3.056 mA, VDS at least 102 mV above saturation
        (``signoff sim ... bias --at vdd=1.62,1.98``, every corner and
        crossing)
    * - G2
@@ -318,7 +318,7 @@ The findings are listed in the following table.
        output pair and narrower switches bought 0.1 dB or less and were
        not kept. The replica input MIM went to 88 fF.
      - ac bench capacitance print on MP and on a replica node
-     - 302.5 fF on MP against 301.3 fF on a connected replica node at
+     - 302.0 fF on MP against 301.3 fF on a connected replica node at
        tt; the two agree within 4.5 % at every corner (296.2 against
        309.5 fF at ss_hot), CI
    * - G4
@@ -331,7 +331,7 @@ The findings are listed in the following table.
        holds the error 20 ns after each change to 1 deg.
      - change bench, state_change row at every corner
      - 1.17 deg at ss_hot before the fix (``signoff sim ... change
-       --corner ss_hot``); 0.17 deg worst (ss_hot) after the fix, CI
+       --corner ss_hot``); 0.16 deg worst (ss_hot) after the fix, CI
    * - G5
      - The crossings had not been run, and the gain row missed at ff, low
        passives, 85 C, 1.62 V.
@@ -343,8 +343,9 @@ The findings are listed in the following table.
        1.62 and 1.98 V at every locked corner, which takes in two of the
        crossings.
      - make crossings; gain_supply_ends row
-     - every row met at every crossing, gain -4.96 dB worst (ff, low
-       passives, 85 C, 1.62 V); gain_supply_ends -4.96 dB worst (ff_hot at 1.62 V), CI
+     - every row met at every crossing, gain -4.90 dB worst (ff, high
+       passives, 85 C, 1.62 V); gain_supply_ends -4.89 dB worst (ff_hot
+       at 1.62 V), CI
    * - G6
      - Once the core is drawn, the routes between blocks are in no
        netlist, and 4 fF of one-sided coupling between phase lines costs
@@ -357,7 +358,7 @@ The findings are listed in the following table.
      - core bench on the extracted core; phase_step_error on the whole
        circuit with the extracted core
      - core_step_error 0.15 to 0.18 deg (signoff/ps_core.toml, CI);
-       phase_step_error 0.61 deg worst (ff_hot, sample 22), CI
+       phase_step_error 0.60 deg worst (ff_hot, sample 1), CI
    * - G7
      - No feedback amplifier or self-biased block.
      - note
@@ -528,7 +529,8 @@ The faults that the reviewer showed are listed in the following table.
      - VB resistors longer, the reference unit doubled, and a sink from a
        poly resistor on VDD that cancels the tails' supply and resistor
        dependence (note: Tails at the crossings).
-     - bias bench at every crossing: 2.944 to 3.057 mA, 104 mV least
+     - bias bench at every crossing: 2.944 to 3.057 mA, 104 mV least;
+       2.944 to 3.056 mA and 102 mV after the knee change of section 6
    * - H5
      - VB3 settles to 2 % in 146 to 189 ns against the 40 ns budget on
        which the 100 ns wake budget rests.
@@ -536,8 +538,8 @@ The faults that the reviewer showed are listed in the following table.
      - The wake row is read as phase and holds with margin, so the bias
        settling budget is restated from the wake bench. With the halved VB
        branches VB1 and VB3 slew more slowly.
-     - wake row 47 to 83 ns, CI; VB1 and VB3 settle to 2 % in 140 to
-       173 ns (wake bench, CI). Bias settling budget restated at 180 ns
+     - wake row 46 to 83 ns, CI; VB1 and VB3 settle to 2 % in 96 to
+       149 ns (wake bench, CI). Bias settling budget restated at 180 ns
        at every corner.
    * - H6
      - The decoder's output edge read 207 ps at ss_hot against 200 ps,
@@ -550,9 +552,9 @@ The faults that the reviewer showed are listed in the following table.
        1.62 V, which lowers the supply rejection of VB1 and VB3.
      - note
      - Accepted. The ripple bench at ss_hot covers it.
-     - -46.7 dBc at ss_hot against the -40 dBc row, CI; the
+     - -45.1 dBc at ss_hot against the -40 dBc row, CI; the
        architecture's -50 dBc budget is missed at ss_hot and at ss_cold
-       (-49.9 dBc), listed in signoff/pending
+       (-49.4 dBc), listed in signoff/pending
    * - H8
      - res_high_po is used at widths (1, 2 and 4 um) other than the
        kit's characterised ones (0.35, 0.69, 1.41, 2.85, 5.73 um).

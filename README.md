@@ -15,15 +15,15 @@ ps_ppf and ps_mux together form ps_core, which is drawn as one layout and signed
 
 ## 2 Results
 
-The following table gives every row of the specification, and the project's own rows, with its worst figure from `signoff run signoff/phase_shifter.toml` in `.ci/run` on a clean clone of commit 7ff1110. The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, 0 C), ss_hot (1.62 V, 85 C) and ff_hot (1.98 V, 85 C). The view is the drawn core (ps_core) as extracted, inside the other blocks as schematics with estimated wire loads and junction areas. The step error takes 30 fixed-seed mismatch samples at each corner.
+The following table gives every row of the specification, and the project's own rows, with its worst figure from `signoff run signoff/phase_shifter.toml` in `.ci/run` on a clean clone of commit a2d9134. The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, 0 C), ss_hot (1.62 V, 85 C) and ff_hot (1.98 V, 85 C). The view is the drawn core (ps_core) as extracted, inside the other blocks as schematics with estimated wire loads and junction areas. The step error takes 30 fixed-seed mismatch samples at each corner.
 
 | Row | Limit | Worst | Corner | Bench | Status |
 |---|---|---|---|---|---|
-| Phase step error, 2.3 to 2.6 GHz, with mismatch | at most 5 deg | 0.61 deg | ff_hot, sample 22 | ac | met, extracted core |
+| Phase step error, 2.3 to 2.6 GHz, with mismatch | at most 5 deg | 0.60 deg | ff_hot, sample 1 | ac | met, extracted core |
 | Gain spread across states, 2.3 to 2.6 GHz | at most 1 dB | 0.050 dB | ff_hot | ac | met, extracted core |
-| Gain at 2.44 GHz, 200 mVpp, worst state | at least -6 dB | -3.74 dB | ss_hot | select | met, extracted core |
+| Gain at 2.44 GHz, 200 mVpp, worst state | at least -6 dB | -3.93 dB | ss_hot | select | met, extracted core |
 | Wake-up to within 5 deg of final phase | at most 200 ns | 83 ns | ss_hot | wake | met, extracted core |
-| Sidebands from 20 mVpp ripple at 10 MHz | at most -40 dBc | -46.7 dBc | ss_hot | ripple | met, extracted core |
+| Sidebands from 20 mVpp ripple at 10 MHz | at most -40 dBc | -45.1 dBc | ss_hot | ripple | met, extracted core |
 | Powered-down supply current | at most 2 uA | 0.028 uA | ff_hot | standby | met, extracted core |
 | Power | at most 12 mW | 11.81 mW | tt | select | met, extracted core |
 | Whole circuit, four states, typical | at most 5 deg | 0.25 deg | tt | select | met, extracted core |
@@ -32,19 +32,19 @@ The following table gives every row of the specification, and the project's own 
 | Decoder RTL bench failures | 0 | | | logic | not built |
 | Decoder flow slack | at least 0 ns | | | flow | not built |
 | Decoder flow violations | 0 | | | flow | not built |
-| Gain at 1.62 and 1.98 V, every corner (project's row) | at least -5 dB | -4.96 dB | ff_hot at 1.62 V | select | met, extracted core |
-| Phase error 20 ns after a change of state that follows a wake-up (project's row) | at most 1 deg | 0.17 deg | ss_hot | change | met, extracted core |
+| Gain at 1.62 and 1.98 V, every corner (project's row) | at least -5 dB | -4.89 dB | ff_hot at 1.62 V | select | met, extracted core |
+| Phase error 20 ns after a change of state that follows a wake-up (project's row) | at most 1 deg | 0.16 deg | ss_hot | change | met, extracted core |
 
 The figures of the same run at each corner are given in the next table. Gain is the transient figure (select.gain_db), and the small-signal figure (ac.gain_ss_db) is beside it. The step error is the worst of the 30 samples.
 
 | Corner | Step error, deg | Gain, dB | Small-signal gain, dB | Wake-up, ns | Sidebands, dBc | Standby, uA | State change, deg |
 |---|---|---|---|---|---|---|---|
-| tt | 0.47 | -2.23 | -1.91 | 62 | -54.1 | 0.0004 | 0.05 |
-| ss_cold | 0.32 | -1.78 | -1.42 | 80 | -49.9 | 0.0001 | 0.11 |
-| ss_hot | 0.29 | -3.74 | -3.42 | 83 | -46.7 | 0.0016 | 0.17 |
-| ff_hot | 0.61 | -3.45 | -3.17 | 47 | -52.1 | 0.028 | 0.04 |
+| tt | 0.47 | -2.23 | -1.91 | 61 | -54.1 | 0.0004 | 0.02 |
+| ss_cold | 0.31 | -1.87 | -1.50 | 78 | -49.4 | 0.0001 | 0.07 |
+| ss_hot | 0.29 | -3.93 | -3.60 | 83 | -45.1 | 0.0016 | 0.16 |
+| ff_hot | 0.60 | -3.39 | -3.11 | 46 | -52.1 | 0.028 | 0.01 |
 
-The crossings that the ranges allow beyond the four corners (slow devices with low passives, fast devices with high passives, each supply end and temperature) were run once outside CI by `make crossings`. Every row holds there, and the worst gain is -4.96 dB at ff, low passives, 85 C, 1.62 V (Crossing runs of the phase shifter, section 2).
+The crossings that the ranges allow beyond the four corners (slow devices with low passives, fast devices with high passives, each supply end and temperature) were run once outside CI by `make crossings`. Every row holds there, and the worst gain is -4.90 dB at ff, high passives, 85 C, 1.62 V (Crossing runs of the phase shifter, section 2).
 
 The macro is not signed off. `signoff run signoff/phase_shifter.toml` ends in SIGNOFF OPEN, because the rows and parts in signoff/pending are not built yet (the Verilog-A model, the decoder's RTL and flow, two of the planted faults and the datasheet). `signoff run signoff/ps_core.toml` ends in SIGNOFF PASS. Only a last line of SIGNOFF PASS is signed off.
 
@@ -137,7 +137,7 @@ Two commands do all the set-up and the work on a fresh machine:
 
 `make crossings` runs the bias, ac (without mismatch samples), select and change benches once at each crossing of crossings/phase_shifter.toml, four at a time (`CROSSING_JOBS=2` for fewer), and writes doc/crossings.md from their printed figures. That configuration lies outside signoff/, so CI does not run it.
 
-The whole of `.ci/run` took 343 s on 8 cores in a clean clone of commit 7ff1110, of which the spec check of phase_shifter took 283 s and its planted fault 27 s, and the checks of signoff/ps_core.toml 11 s together. One bench at tt through `signoff sim` took the following times on the same machine. They were taken on the first build, and the change and core benches on the commits that added them.
+The whole of `.ci/run` took 310 s on 8 cores in a clean clone of commit a2d9134, of which the spec check of phase_shifter took 252 s and its planted fault 25 s, and the checks of signoff/ps_core.toml 10 s together. One bench at tt through `signoff sim` took the following times on the same machine. They were taken on the first build, and the change and core benches on the commits that added them.
 
 | Bench | Analysis | Time at tt, s |
 |---|---|---|

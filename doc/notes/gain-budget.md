@@ -104,12 +104,15 @@ vdd=1.62`, the worst case, in the order in which they were made.
 | bias holding 3 mA over supply                             | -5.53    | extracted |
 | core drawn again with shorter wiring                      | -4.94    | extracted |
 | bias repairs of the second design review                  | -4.96    | extracted |
+| knee devices in triode (third design review)              | -4.89    | extracted |
 
 The extracted wiring (21 to 30 fF a node after the second drawing, 27 to
 38 fF after the first) is what the drawn core costs. At tt the core loses
 17.5 dB from FP, FN to MP, MN as extracted, against 16.0 dB as a schematic
 without wire estimates (`signoff sim signoff/ps_core.toml core --corner
-tt`, with and without --schematic). The target now holds with 0.04 dB to
-spare, and the project's row gain_supply_ends keeps it at 1.62 and 1.98 V
+tt`, with and without --schematic). The target now holds with 0.11 dB to
+spare (the CI run on commit a2d9134 reads -4.89 dB, and the crossing of
+ff, high passives, 85 C, 1.62 V reads -4.90 dB in Crossing runs of the
+phase shifter), and the project's row gain_supply_ends keeps it at 1.62 and 1.98 V
 at every locked corner. The small-signal budget of the architecture
 (0 dB at tt) is still missed and stays listed.

@@ -3,9 +3,11 @@
 The architecture (Architecture of the 2-bit quadrature-select phase shifter,
 revision 3, section 5) budgets the sidebands from 20 mVpp of supply ripple
 at -50 dBc, against the -40 dBc row. The CI run on commit 7ff1110 (ripple
-bench, extracted core) reads -46.7 dBc at ss_hot and -49.9 dBc at ss_cold,
+bench, extracted core) read -46.7 dBc at ss_hot and -49.9 dBc at ss_cold,
 and -54.1 and -52.1 dBc at tt and ff_hot. The first build read -48.7 dBc at
-ss_hot.
+ss_hot. After the knee devices went into triode (commit a2d9134, CI) the
+figures are -45.1 dBc at ss_hot and -49.4 dBc at ss_cold, because VB3 sits
+30 mV higher there.
 
 ## 1 Cause
 
