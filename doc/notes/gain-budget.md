@@ -110,7 +110,7 @@ The extracted wiring (21 to 30 fF a node after the second drawing, 27 to
 38 fF after the first) is what the drawn core costs. At tt the core loses
 17.5 dB from FP, FN to MP, MN as extracted, against 16.0 dB as a schematic
 without wire estimates (`signoff sim signoff/ps_core.toml core --corner
-tt`, with and without --schematic). The target now holds with 0.11 dB to
+tt`, with and without --schematic). The target now holds with 0.10 dB to
 spare (the CI run on commit a2d9134 reads -4.89 dB, and the crossing of
 ff, high passives, 85 C, 1.62 V reads -4.90 dB in Crossing runs of the
 phase shifter), and the project's row gain_supply_ends keeps it at 1.62 and 1.98 V
