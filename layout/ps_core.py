@@ -188,7 +188,6 @@ def capacitor(d, x, y, side, mirror=-1):
 # nfet_01v8 with vertical fingers, diffusion from (x, y)
 # ------------------------------------------------------------------
 def switch(d, x, y):
-    """Returns the met1 source bar, drain bar and gate pad."""
     finger = SWITCH_W / SWITCH_NF
     pitch = SD_WIDTH + GATE_L
     right = x + SWITCH_NF * pitch + SD_WIDTH
@@ -207,7 +206,7 @@ def switch(d, x, y):
     d.box("npc", contact[0] - 0.1, contact[1] - 0.1, contact[2] + 0.1, contact[3] + 0.1)
     d.box("li", contact[0] - 0.1, contact[1] - 0.045, contact[2] + 0.1, contact[3] + 0.045)
     d.box("mcon", *contact)
-    gate = d.box("met1", contact[0] - 0.06, contact[1] - 0.03, contact[2] + 0.06, contact[3] + 0.06)
+    d.box("met1", contact[0] - 0.06, contact[1] - 0.03, contact[2] + 0.06, contact[3] + 0.06)
 
     # source and drain strips
     count = int((finger - 0.12 - 0.17) / 0.34 + 1e-6) + 1
@@ -224,9 +223,8 @@ def switch(d, x, y):
         d.box("met1", left + 0.03, low - 0.14, left + 0.26, top + 0.5)
     for left in drains:
         d.box("met1", left + 0.03, y - 1.35, left + 0.26, high + 0.14)
-    source = d.box("met1", x + 0.03, top + 0.2, right - 0.03, top + 0.5)
-    drain = d.box("met1", drains[0] + 0.03, y - 1.35, drains[-1] + 0.26, y - 1.05)
-    return source, drain, gate
+    d.box("met1", x + 0.03, top + 0.2, right - 0.03, top + 0.5)
+    d.box("met1", drains[0] + 0.03, y - 1.35, drains[-1] + 0.26, y - 1.05)
 
 
 # ------------------------------------------------------------------
