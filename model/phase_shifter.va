@@ -20,56 +20,56 @@ module phase_shifter(inp, inn, outp, outn, sel1, sel0, en, vdd, vss);
     // ------------------------------------------------------------------
     // Parameters, one side of the differential circuit
     // ------------------------------------------------------------------
-    // Every value is fitted to the block simulations at the corner. The
-    // defaults are the fit at tt and only keep the module usable alone.
+    // The model bench fits every value to block simulations at its
+    // corner. The defaults are its fit at tt.
     // input coupling
-    parameter real c_pin  = 23.0e-15;
-    parameter real c_in   = 2.03e-12;
-    parameter real r_b1   = 2.4e3;
-    parameter real c_g1   = 170e-15;
+    parameter real c_pin  = 22.0e-15;     // input pin to ground
+    parameter real c_in   = 2.00e-12;     // Cin
+    parameter real r_b1   = 2.47e3;       // RB1
+    parameter real c_g1   = 115e-15;      // gate to ground
     // driver pair into its load
-    parameter real c_gd1  = 40e-15;
-    parameter real gm1    = 30e-3;
-    parameter real c_gm1  = 0.0;
-    parameter real r_d1   = 480.0;
-    parameter real c_d1   = 100e-15;
-    parameter real c_c2   = 3.0e-12;
-    parameter real r_b2   = 5.0e3;
-    parameter real c_f    = 30e-15;
+    parameter real c_gd1  = 29.3e-15;     // gate to drain
+    parameter real gm1    = 19.9e-3;
+    parameter real c_gm1  = -25.9e-15;    // capacitive part of gm
+    parameter real r_d1   = 324.0;        // RL1 with the pair's output
+    parameter real c_d1   = 79.7e-15;     // drain to ground
+    parameter real c_c2   = 3.00e-12;     // Cc2
+    parameter real r_b2   = 4.99e3;       // RB2
+    parameter real c_f    = 29.1e-15;     // filter input to ground
     // filter stages
-    parameter real r_1    = 500.0;
-    parameter real r_2    = 500.0;
-    parameter real r_3    = 500.0;
+    parameter real r_1    = 498.0;
+    parameter real r_2    = 498.0;
+    parameter real r_3    = 498.0;
     parameter real c_1    = 185e-15;
     parameter real c_2    = 130e-15;
-    parameter real c_3    = 94e-15;
-    parameter real c_a    = 10e-15;
-    parameter real c_b    = 10e-15;
-    parameter real c_o    = 20e-15;
+    parameter real c_3    = 94.2e-15;
+    parameter real c_a    = 28.0e-15;     // stage 1 outputs to ground
+    parameter real c_b    = 27.6e-15;     // stage 2 outputs to ground
+    parameter real c_o    = 67.2e-15;     // filter outputs to ground
     // switches
-    parameter real r_on   = 60.0;
-    parameter real c_on   = 0.0;
-    parameter real c_m    = 30e-15;
-    parameter real c_r    = 30e-15;
-    parameter real c_r0   = 30e-15;
+    parameter real r_on   = 64.0;
+    parameter real c_on   = -2.73e-15;    // across a closed switch
+    parameter real c_m    = 69.3e-15;     // MP to ground
+    parameter real c_r    = 68.3e-15;     // replica node, switch closed
+    parameter real c_r0   = 61.8e-15;     // replica node, switch open
     // keeps the nodes behind open switches defined at DC, far below
     // any admittance in the band
     parameter real g_leak = 1e-12;
     // output pair into the load
-    parameter real c_c3   = 1.0e-12;
-    parameter real r_b3   = 5.0e3;
-    parameter real c_g3   = 100e-15;
-    parameter real c_gd3  = 25e-15;
-    parameter real gm3    = 20e-3;
-    parameter real c_gm3  = 0.0;
-    parameter real r_d3   = 540.0;
-    parameter real c_d3   = 80e-15;
-    parameter real c_c4   = 3.0e-12;
-    parameter real c_out  = 30e-15;
+    parameter real c_c3   = 2.00e-12;     // Cc3
+    parameter real r_b3   = 4.95e3;       // RB3
+    parameter real c_g3   = 91.6e-15;     // gate to ground
+    parameter real c_gd3  = 17.6e-15;     // gate to drain
+    parameter real gm3    = 16.4e-3;
+    parameter real c_gm3  = -16.8e-15;    // capacitive part of gm
+    parameter real r_d3   = 359.0;        // RL3 with the pair's output
+    parameter real c_d3   = 42.1e-15;     // drain to ground
+    parameter real c_c4   = 3.00e-12;     // Cc4
+    parameter real c_out  = 29.0e-15;     // output pin to ground
     // replica loads
-    parameter real c_cr   = 1.0e-12;
-    parameter real r_hr   = 5.0e3;
-    parameter real c_hr   = 100e-15;
+    parameter real c_cr   = 2.00e-12;     // copy of Cc3
+    parameter real r_hr   = 4.99e3;       // copy of RB3
+    parameter real c_hr   = 109e-15;      // copy of the gate's load
 
     real vhalf, s0, s1, s2, s3, si, sq;
 
@@ -171,7 +171,9 @@ module phase_shifter(inp, inn, outp, outn, sel1, sel0, en, vdd, vss);
         // Main switches
         // ------------------------------------------------------------------
         // An off switch is left out: its capacitance is part of c_o and
-        // c_m, and its coupling cancels between the two sides.
+        // c_m, and its coupling cancels between the two sides. The state
+        // factor stays inside ddt, because ngspice read the AC response
+        // wrongly with the factor outside it.
         I(ip, mp)   <+ s0*V(ip, mp)/r_on + ddt(s0*c_on*V(ip, mp));
         I(in, mn)   <+ s0*V(in, mn)/r_on + ddt(s0*c_on*V(in, mn));
         I(qp, mp)   <+ s1*V(qp, mp)/r_on + ddt(s1*c_on*V(qp, mp));
