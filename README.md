@@ -46,7 +46,7 @@ The figures of the same run at each corner are given in the next table. Gain is 
 
 The crossings that the ranges allow beyond the four corners (slow devices with low passives, fast devices with high passives, each supply end and temperature) were run once outside CI by `make crossings`. Every row holds there, and the worst gain is -4.90 dB at ff, high passives, 85 C, 1.62 V (Crossing runs of the phase shifter, section 2).
 
-The macro is not signed off. `signoff run signoff/phase_shifter.toml` ends in SIGNOFF OPEN, because the rows and parts in signoff/pending are not built yet (the Verilog-A model, the decoder's RTL and flow, two of the planted faults and the datasheet). `signoff run signoff/ps_core.toml` ends in SIGNOFF PASS. Only a last line of SIGNOFF PASS is signed off.
+The macro is not signed off. `signoff run signoff/phase_shifter.toml` ends in SIGNOFF OPEN, because the rows and parts in signoff/pending are not built yet (the Verilog-A model, the decoder's RTL bench, two of the planted faults and the datasheet). `signoff run signoff/ps_core.toml` ends in SIGNOFF PASS. Only a last line of SIGNOFF PASS is signed off.
 
 ## 3 Ports
 
@@ -115,7 +115,8 @@ The wiring is still several times the estimates that the schematic carried, and 
 | spice/ | one subcircuit a block: ps_bias, ps_driver, ps_ppf, ps_mux, ps_core, ps_output, ps_decode, and the top level |
 | benches/ | ngspice testbenches (ac, select, wake, change, ripple, standby, bias, and core for the drawn core), their common source and load, and phase_measure.py |
 | layout/ | ps_core.py, the core's layout script, and render.py, which makes doc/ps_core.png |
-| tests/ | tests of phase_measure.py and of the crossing table, and planted faults in tests/faults/ |
+| flow/ | the decoder through the stock OpenROAD flow: run.sh, its config.mk and SDC, the timing script and figures.py, which prints the slack and violation figures |
+| tests/ | tests of phase_measure.py, of the crossing table and of flow/figures.py, and planted faults in tests/faults/ |
 | signoff/ | the sign-off configurations of the macro and of the drawn core, the locked limits and the pending list |
 | crossings/ | the crossing configuration, kept out of CI, and the script that writes doc/crossings.md |
 | doc/ | design review, design notes, the crossing table and the picture of the core layout |
@@ -126,6 +127,7 @@ The project needs these tools:
 - `signoff`, the project's sign-off command, installed on the machine;
 - ngspice 45 and the SKY130 kit under $PDK_ROOT;
 - Magic, Netgen and KLayout, which signoff runs for the core's DRC, LVS and extraction;
+- ORFS at $FLOW_HOME with its Yosys, OpenROAD and OpenSTA, for the decoder's flow (`make flow`);
 - Python 3 with numpy, pytest and the klayout module (installed by the commands below).
 
 Two commands do all the set-up and the work on a fresh machine:
