@@ -33,7 +33,7 @@ def is_number(text):
     return True
 
 
-def read_record(path, names):
+def read_record(path, names, scale="time"):
     try:
         with open(path) as handle:
             lines = handle.read().splitlines()
@@ -48,8 +48,8 @@ def read_record(path, names):
     header = numbered[0][1]
     if is_number(header[0]):
         raise MeasureError(f"{path}: no header line of vector names (set wr_vecnames)")
-    if header[0].lower() != "time":
-        raise MeasureError(f"{path}: first column is '{header[0]}', expected 'time'")
+    if header[0].lower() != scale:
+        raise MeasureError(f"{path}: first column is '{header[0]}', expected '{scale}'")
     if len(set(header)) != len(header):
         raise MeasureError(f"{path}: repeated column names in '{' '.join(header)}' (set wr_singlescale)")
     for name in names:
@@ -72,12 +72,12 @@ def read_record(path, names):
     bad = np.flatnonzero(~np.all(np.isfinite(data), axis=1))
     if bad.size:
         raise MeasureError(f"{path}: line {numbered[bad[0] + 1][0]} holds NaN or inf")
-    time = data[:, 0]
-    bad = np.flatnonzero(np.diff(time) <= 0)
+    axis = data[:, 0]
+    bad = np.flatnonzero(np.diff(axis) <= 0)
     if bad.size:
-        raise MeasureError(f"{path}: time does not increase at line {numbered[bad[0] + 2][0]}")
+        raise MeasureError(f"{path}: {scale} does not increase at line {numbered[bad[0] + 2][0]}")
 
-    record = {"time": time}
+    record = {scale: axis}
     for name in names:
         record[name] = data[:, header.index(name)]
     return record
