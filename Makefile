@@ -17,7 +17,8 @@ CROSSING_JOBS   ?= 4
 CROSSING_RUNS    = $(foreach bench,$(CROSSING_BENCHES),\
                      $(foreach corner,$(CROSSING_CORNERS),build/crossings/$(bench).$(corner).log))
 
-.PHONY: select test setup signoff layout layout-png crossings crossing-runs $(BENCHES)
+.PHONY: select test setup signoff layout layout-png crossings crossing-runs $(BENCHES) \
+        p1db noise plots plot-runs
 
 # ------------------------------------------------------------------
 # Main job and tests
@@ -41,7 +42,7 @@ test: setup layout
 	exit $$status
 
 setup:
-	@$(PYTHON) -c "import numpy, klayout.db" 2>/dev/null || $(PYTHON) -m pip install --quiet --no-cache-dir -r requirements.txt
+	@$(PYTHON) -c "import numpy, klayout.db, matplotlib" 2>/dev/null || $(PYTHON) -m pip install --quiet --no-cache-dir -r requirements.txt
 	@command -v ngspice >/dev/null || { echo "setup: ngspice is not on PATH"; exit 1; }
 	@command -v signoff >/dev/null || { echo "setup: signoff is not on PATH"; exit 1; }
 
@@ -60,8 +61,8 @@ signoff: setup layout
 layout:
 	$(PYTHON) layout/ps_core.py build/gds/ps_core.gds
 
-layout-png: layout
-	$(PYTHON) layout/render.py build/gds/ps_core.gds doc/ps_core.png
+layout-png: setup layout
+	$(PYTHON) doc/plots.py --only layout
 
 # ------------------------------------------------------------------
 # Shortest bench of each block at every crossing
@@ -80,4 +81,31 @@ build/crossings/%.log:
 	signoff sim $(CROSSING_CONFIG) $(firstword $(subst ., ,$*)) --corner $(lastword $(subst ., ,$*)) \
 	  $(if $(filter ac.%,$*),--samples 0) -j 1 --out build/crossings/$* > $@.part 2>&1; \
 	echo $$? > build/crossings/$*.status
+	@mv $@.part $@
+
+# ------------------------------------------------------------------
+# Typical RF figures and datasheet plots, outside CI
+# ------------------------------------------------------------------
+CURVE_CONFIG = curves/phase_shifter.toml
+PLOT_CORNERS = tt ss_hot ff_hot
+PLOT_BENCHES = ac wake ripple
+PLOT_JOBS   ?= 2
+PLOT_RUNS    = $(foreach bench,$(PLOT_BENCHES),\
+                 $(foreach corner,$(PLOT_CORNERS),build/plots/$(bench).$(corner).log))
+
+p1db noise: setup layout
+	signoff sim $(CURVE_CONFIG) $@ --corner $(CORNER) --out build/curves/$@
+
+plots: setup layout
+	rm -rf build/plots
+	$(MAKE) --no-print-directory -j $(PLOT_JOBS) plot-runs
+	$(PYTHON) doc/plots.py --runs build/plots --corners $(PLOT_CORNERS) --output doc
+
+plot-runs: $(PLOT_RUNS)
+
+build/plots/%.log:
+	@mkdir -p $(@D)
+	signoff sim $(CONFIG) $(firstword $(subst ., ,$*)) --corner $(lastword $(subst ., ,$*)) \
+	  $(if $(filter ac.%,$*),--samples 0) -j 1 --out build/plots/$* > $@.part 2>&1 \
+	  || { tail -n 5 $@.part; exit 1; }
 	@mv $@.part $@

@@ -76,6 +76,21 @@ echo "gain_spread_db = $&gain_spread_db"
 echo "gain_ss_db = $&gain_ss_db"
 
 * ------------------------------------------------------------------
+* Transfer functions for the plots
+* ------------------------------------------------------------------
+set wr_singlescale
+set wr_vecnames
+let h0_real = real(ac1.h)
+let h0_imag = imag(ac1.h)
+let h1_real = real(ac2.h)
+let h1_imag = imag(ac2.h)
+let h2_real = real(ac3.h)
+let h2_imag = imag(ac3.h)
+let h3_real = real(ac4.h)
+let h3_imag = imag(ac4.h)
+wrdata ac.txt h0_real h0_imag h1_real h1_imag h2_real h2_imag h3_real h3_imag
+
+* ------------------------------------------------------------------
 * Capacitance on MP against a replica node, state 11
 * ------------------------------------------------------------------
 alter vinp ac = 0
