@@ -98,6 +98,9 @@ p1db noise: setup layout
 
 plots: setup layout
 	rm -rf build/plots
+	@mkdir -p build/plots
+	@echo "$$(git rev-parse --short HEAD)$$(git status --porcelain -- spice benches layout signoff | grep -q . \
+	  && echo ' with local changes')" > build/plots/commit
 	$(MAKE) --no-print-directory -j $(PLOT_JOBS) plot-runs
 	$(PYTHON) doc/plots.py --runs build/plots --corners $(PLOT_CORNERS) --output doc
 
