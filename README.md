@@ -74,7 +74,7 @@ Phase is taken on V(OUTP) - V(OUTN) against the source EMF, and each step is a f
 
 ## 5 Core layout
 
-layout/ps_core.py draws ps_core with klayout.db into build/gds/ps_core.gds, and signoff/ps_core.toml signs it off on its own: DRC in KLayout and in Magic's full rules, LVS, extraction, and the core bench (benches/core.sp) at tt, ss_hot and ff_hot. The bench simulates the extracted core inside the rest of the circuit as schematics and takes the phase steps of V(MP) - V(MN) against V(FP) - V(FN), with no mismatch. The picture below is made by layout/render.py.
+layout/ps_core.py draws ps_core with klayout.db into build/gds/ps_core.gds, and signoff/ps_core.toml signs it off on its own: DRC in KLayout and in Magic's full rules, LVS, extraction, and the core bench (benches/core.sp) at tt, ss_hot and ff_hot. The bench simulates the extracted core inside the rest of the circuit as schematics and takes the phase steps of V(MP) - V(MN) against V(FP) - V(FN), with no mismatch. The picture below is drawn by layout/render.py and framed by doc/plots.py.
 
 ![ps_core layout](doc/ps_core.png)
 
@@ -108,34 +108,76 @@ The following table gives the figures of `signoff run signoff/ps_core.toml`, whi
 
 The wiring is still several times the estimates that the schematic carried, and it costs gain. At tt the core loses 17.5 dB from FP, FN to MP, MN as extracted, against 16.0 dB as a schematic without wire estimates (`signoff sim signoff/ps_core.toml core --corner tt`, with and without --schematic). The whole-circuit figures of section 2 are taken with this extracted core (design note: Extracted core wiring is far above the estimates).
 
-## 6 Files
+## 6 Typical RF figures and curves
+
+The input compression point and the noise figure are not rows of the specification. They are taken at tt with the extracted core from curves/phase_shifter.toml, which includes the locked limits and lists the same cells and layout as signoff/phase_shifter.toml but holds only the p1db and noise benches, so CI does not run them.
+
+The input level is the power available from the 100 ohm differential source, A^2 / (8 x 100 ohm) for a differential EMF of peak A, so the specification's 200 mVpp is -19.0 dBm. The p1db bench (benches/p1db.sp) steps the EMF in 2 dB steps from 25 mVpp in each state, and runs 40 ns of transient from the operating point at each level. benches/rf_measure.py takes the 2.44 GHz Fourier component of V(OUTP) - V(OUTN) against the EMF over whole cycles in the last 20 ns, and fails a record whose gain moves by more than 0.05 dB between the halves of that window. The compression point is the level at which the gain lies 1 dB below its value at the lowest level, interpolated between levels.
+
+The noise bench (benches/noise.sp) runs .noise at 2.44 GHz from the source to V(OUTP) - V(OUTN) in each state. The noise figure is 10 log10 of the total output noise density over the part due to the two 50 ohm source resistors alone. The source resistors sit at the simulation temperature, not at 290 K, and the total includes the 1 kohm load resistors. The figure is a small-signal estimate at the operating point. The deck names the sparse solver, because this ngspice refuses .noise under KLU. It also runs .noise on a lone res_high_po at 1 MHz, and rf_measure.py fails the run unless that resistor's density lies within 10 % of 4kTR, so a silent poly model cannot make the figure read low.
+
+The figures of `make p1db` (`signoff sim curves/phase_shifter.toml p1db --corner tt`) and `make noise` (`signoff sim curves/phase_shifter.toml noise --corner tt`) on commit e4f842e are given in the following table.
+
+| Figure | 00 | 01 | 10 | 11 | Worst |
+|---|---|---|---|---|---|
+| Input P1dB, dBm available | -13.92 | -14.00 | -13.92 | -14.00 | -14.00 |
+| Input P1dB, differential EMF, mVpp | 360 | 357 | 360 | 357 | 357 |
+| Gain at the lowest level (-37 dBm), dB | -1.94 | -1.91 | -1.94 | -1.91 | -1.94 |
+| Gain at 200 mVpp, dB | -2.23 | -2.21 | -2.23 | -2.21 | -2.23 |
+| Noise figure, dB | 15.41 | 15.30 | 15.41 | 15.30 | 15.41 |
+| res_high_po density against 4kTR | | | | | 1.000 |
+
+The specification's 200 mVpp input thus lies 5 dB below the compression point. A scratch copy of the noise bench that prints every generator (`signoff sim` at tt, state 00) puts 45 % of the output noise in the output pair's channel noise, 31 % in the filter's poly resistors, 6 % in the driver, 2.9 % in the source and 2.0 % in the load resistors.
+
+`make plots` runs the ac bench (without mismatch samples), the wake bench and the ripple bench of signoff/phase_shifter.toml at tt, ss_hot and ff_hot into build/plots, two at a time, and doc/plots.py then draws the pictures below and the one of section 5. Each picture names the script, the runs and the commit in a caption line and in its PNG metadata.
+
+The phase of each state against the source EMF across the band is shown below.
+
+![Phase of the four states](doc/phase.png)
+
+The small-signal gain across the band is shown below. States 00 and 10 share the filter's I outputs and states 01 and 11 its Q outputs, so their curves lie on top of each other.
+
+![Gain of the four states](doc/gain.png)
+
+The wake-up in state 00 is shown below as the output amplitude and the phase error of each carrier cycle against the final phase. The phase is drawn only where the amplitude has reached 10 % of its final value, and the band marks the 5 deg limit.
+
+![Wake-up](doc/wake.png)
+
+The output spectrum with 20 mVpp of 10 MHz ripple on VDD is shown below for the state with the highest sideband at each corner. It is taken in 5 MHz bins over the same 200 ns window as the ripple row.
+
+![Ripple spectrum](doc/ripple.png)
+
+## 7 Files
 
 | Path | Contents |
 |---|---|
 | spice/ | one subcircuit a block: ps_bias, ps_driver, ps_ppf, ps_mux, ps_core, ps_output, ps_decode, and the top level |
-| benches/ | ngspice testbenches (ac, select, wake, change, ripple, standby, bias, and core for the drawn core), their common source and load, and phase_measure.py |
-| layout/ | ps_core.py, the core's layout script, and render.py, which makes doc/ps_core.png |
-| tests/ | tests of phase_measure.py and of the crossing table, and planted faults in tests/faults/ |
+| benches/ | ngspice testbenches (ac, select, wake, change, ripple, standby, bias, core for the drawn core, and p1db and noise outside CI), their common source and load, phase_measure.py and rf_measure.py |
+| layout/ | ps_core.py, the core's layout script, and render.py, which draws the picture of the core |
+| tests/ | tests of phase_measure.py, rf_measure.py and the crossing table, and planted faults in tests/faults/ |
 | signoff/ | the sign-off configurations of the macro and of the drawn core, the locked limits and the pending list |
 | crossings/ | the crossing configuration, kept out of CI, and the script that writes doc/crossings.md |
-| doc/ | design review, design notes, the crossing table and the picture of the core layout |
+| curves/ | the configuration of the p1db and noise benches, kept out of CI |
+| doc/ | design review, design notes, the crossing table, plots.py and the pictures it makes |
 
-## 7 Use
+## 8 Use
 
 The project needs these tools:
 - `signoff`, the project's sign-off command, installed on the machine;
 - ngspice 45 and the SKY130 kit under $PDK_ROOT;
 - Magic, Netgen and KLayout, which signoff runs for the core's DRC, LVS and extraction;
-- Python 3 with numpy, pytest and the klayout module (installed by the commands below).
+- Python 3 with numpy, pytest, matplotlib and the klayout module (installed by the commands below).
 
 Two commands do all the set-up and the work on a fresh machine:
 
     make select       # the select bench at tt: four phases, gain and power
     bash .ci/run      # installs what it needs, then runs the tests: make test
 
-`make test` draws the core (`make layout`), runs the Python tests, then `signoff run` on every configuration in signoff/, and prints signoff/pending. It fails on SIGNOFF FAIL or ERROR. One bench at one corner runs with `make BENCH CORNER=ss_hot` (ac, select, wake, change, ripple, standby, bias). `make layout-png` redraws the picture of the core.
+`make test` draws the core (`make layout`), runs the Python tests, then `signoff run` on every configuration in signoff/, and prints signoff/pending. It fails on SIGNOFF FAIL or ERROR. One bench at one corner runs with `make BENCH CORNER=ss_hot` (ac, select, wake, change, ripple, standby, bias). `make layout-png` redraws the picture of the core alone.
 
 `make crossings` runs the bias, ac (without mismatch samples), select and change benches once at each crossing of crossings/phase_shifter.toml, four at a time (`CROSSING_JOBS=2` for fewer), and writes doc/crossings.md from their printed figures. That configuration lies outside signoff/, so CI does not run it.
+
+`make p1db` and `make noise` run the benches of section 6 (`CORNER=ss_hot` moves them), and `make plots` redraws every picture (`PLOT_JOBS=1` for one simulation at a time).
 
 The whole of `.ci/run` took 310 s on 8 cores in a clean clone of commit a2d9134, of which the spec check of phase_shifter took 252 s and its planted fault 25 s, and the checks of signoff/ps_core.toml 10 s together. One bench at tt through `signoff sim` took the following times on the same machine. They were taken on the first build, and the change and core benches on the commits that added them.
 
@@ -149,3 +191,7 @@ The whole of `.ci/run` took 310 s on 8 cores in a clean clone of commit a2d9134,
 | standby | 1 us transient | 22 |
 | bias | operating point | 1 |
 | core (signoff/ps_core.toml) | AC sweep of four states on the extracted core | 2 |
+| p1db (curves/phase_shifter.toml) | 64 transients of 40 ns | 380 |
+| noise (curves/phase_shifter.toml) | .noise of four states at one frequency | 5 |
+
+`make plots` took 415 s with two simulations at a time.
