@@ -18,7 +18,7 @@ CROSSING_RUNS    = $(foreach bench,$(CROSSING_BENCHES),\
                      $(foreach corner,$(CROSSING_CORNERS),build/crossings/$(bench).$(corner).log))
 
 .PHONY: select test setup signoff flow layout layout-png crossings crossing-runs $(BENCHES) \
-        p1db noise plots plot-runs
+        p1db noise model-band plots plot-runs
 
 # ------------------------------------------------------------------
 # Main job and tests
@@ -101,6 +101,13 @@ PLOT_RUNS    = $(foreach bench,$(PLOT_BENCHES),\
 
 p1db noise: setup layout
 	signoff sim $(CURVE_CONFIG) $@ --corner $(CORNER) --out build/curves/$@
+
+# every locked corner, one after the other
+model-band: setup layout
+	@for corner in tt ss_cold ss_hot ff_hot; do \
+	  signoff sim $(CURVE_CONFIG) model_band --corner $$corner --out build/curves/model_band.$$corner \
+	    || exit 1; \
+	done
 
 plots: setup layout
 	rm -rf build/plots
