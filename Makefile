@@ -17,7 +17,7 @@ CROSSING_JOBS   ?= 4
 CROSSING_RUNS    = $(foreach bench,$(CROSSING_BENCHES),\
                      $(foreach corner,$(CROSSING_CORNERS),build/crossings/$(bench).$(corner).log))
 
-.PHONY: select test setup signoff layout layout-png crossings crossing-runs $(BENCHES)
+.PHONY: select test setup signoff layout layout-png logic crossings crossing-runs $(BENCHES)
 
 # ------------------------------------------------------------------
 # Main job and tests
@@ -53,6 +53,12 @@ $(filter-out select,$(BENCHES)): setup layout
 
 signoff: setup layout
 	signoff run $(CONFIG)
+
+# ------------------------------------------------------------------
+# Decoder RTL benches
+# ------------------------------------------------------------------
+logic:
+	signoff sim $(CONFIG) logic
 
 # ------------------------------------------------------------------
 # Core layout and its picture

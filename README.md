@@ -29,7 +29,7 @@ The following table gives every row of the specification, and the project's own 
 | Whole circuit, four states, typical | at most 5 deg | 0.25 deg | tt | select | met, extracted core |
 | Whole circuit, four states, every corner | at most 5 deg | 0.43 deg | ff_hot | select | met, extracted core |
 | Model against extracted transistors | at most 2 deg | | | model | not built |
-| Decoder RTL bench failures | 0 | | | logic | not built |
+| Decoder RTL bench failures | 0 | 0 | no corner | logic | met, not yet in a CI run |
 | Decoder flow slack | at least 0 ns | | | flow | not built |
 | Decoder flow violations | 0 | | | flow | not built |
 | Gain at 1.62 and 1.98 V, every corner (project's row) | at least -5 dB | -4.89 dB | ff_hot at 1.62 V | select | met, extracted core |
@@ -46,7 +46,7 @@ The figures of the same run at each corner are given in the next table. Gain is 
 
 The crossings that the ranges allow beyond the four corners (slow devices with low passives, fast devices with high passives, each supply end and temperature) were run once outside CI by `make crossings`. Every row holds there, and the worst gain is -4.90 dB at ff, high passives, 85 C, 1.62 V (Crossing runs of the phase shifter, section 2).
 
-The macro is not signed off. `signoff run signoff/phase_shifter.toml` ends in SIGNOFF OPEN, because the rows and parts in signoff/pending are not built yet (the Verilog-A model, the decoder's RTL and flow, two of the planted faults and the datasheet). `signoff run signoff/ps_core.toml` ends in SIGNOFF PASS. Only a last line of SIGNOFF PASS is signed off.
+The macro is not signed off. `signoff run signoff/phase_shifter.toml` ends in SIGNOFF OPEN, because the rows and parts in signoff/pending are not built yet (the Verilog-A model, the decoder's flow, one of the planted faults and the datasheet). `signoff run signoff/ps_core.toml` ends in SIGNOFF PASS. Only a last line of SIGNOFF PASS is signed off.
 
 ## 3 Ports
 
@@ -113,9 +113,10 @@ The wiring is still several times the estimates that the schematic carried, and 
 | Path | Contents |
 |---|---|
 | spice/ | one subcircuit a block: ps_bias, ps_driver, ps_ppf, ps_mux, ps_core, ps_output, ps_decode, and the top level |
-| benches/ | ngspice testbenches (ac, select, wake, change, ripple, standby, bias, and core for the drawn core), their common source and load, and phase_measure.py |
+| benches/ | ngspice testbenches (ac, select, wake, change, ripple, standby, bias, and core for the drawn core), their common source and load, phase_measure.py, and logic_bench.py, which runs the two Icarus benches of the decoder in benches/logic/ |
+| rtl/ | ps_decode.sv, the decoder's RTL |
 | layout/ | ps_core.py, the core's layout script, and render.py, which makes doc/ps_core.png |
-| tests/ | tests of phase_measure.py and of the crossing table, and planted faults in tests/faults/ |
+| tests/ | tests of phase_measure.py, logic_bench.py and the crossing table, and planted faults in tests/faults/ |
 | signoff/ | the sign-off configurations of the macro and of the drawn core, the locked limits and the pending list |
 | crossings/ | the crossing configuration, kept out of CI, and the script that writes doc/crossings.md |
 | doc/ | design review, design notes, the crossing table and the picture of the core layout |
@@ -125,6 +126,7 @@ The wiring is still several times the estimates that the schematic carried, and 
 The project needs these tools:
 - `signoff`, the project's sign-off command, installed on the machine;
 - ngspice 45 and the SKY130 kit under $PDK_ROOT;
+- Icarus Verilog 12 or later (iverilog and vvp), which the logic bench runs;
 - Magic, Netgen and KLayout, which signoff runs for the core's DRC, LVS and extraction;
 - Python 3 with numpy, pytest and the klayout module (installed by the commands below).
 
@@ -133,11 +135,11 @@ Two commands do all the set-up and the work on a fresh machine:
     make select       # the select bench at tt: four phases, gain and power
     bash .ci/run      # installs what it needs, then runs the tests: make test
 
-`make test` draws the core (`make layout`), runs the Python tests, then `signoff run` on every configuration in signoff/, and prints signoff/pending. It fails on SIGNOFF FAIL or ERROR. One bench at one corner runs with `make BENCH CORNER=ss_hot` (ac, select, wake, change, ripple, standby, bias). `make layout-png` redraws the picture of the core.
+`make test` draws the core (`make layout`), runs the Python tests, then `signoff run` on every configuration in signoff/, and prints signoff/pending. It fails on SIGNOFF FAIL or ERROR. One bench at one corner runs with `make BENCH CORNER=ss_hot` (ac, select, wake, change, ripple, standby, bias). `make logic` runs the decoder's RTL benches, which have no corner. `make layout-png` redraws the picture of the core.
 
 `make crossings` runs the bias, ac (without mismatch samples), select and change benches once at each crossing of crossings/phase_shifter.toml, four at a time (`CROSSING_JOBS=2` for fewer), and writes doc/crossings.md from their printed figures. That configuration lies outside signoff/, so CI does not run it.
 
-The whole of `.ci/run` took 310 s on 8 cores in a clean clone of commit a2d9134, of which the spec check of phase_shifter took 252 s and its planted fault 25 s, and the checks of signoff/ps_core.toml 10 s together. One bench at tt through `signoff sim` took the following times on the same machine. They were taken on the first build, and the change and core benches on the commits that added them.
+The whole of `.ci/run` took 310 s on 8 cores in a clean clone of commit a2d9134, of which the spec check of phase_shifter took 252 s and its planted fault 25 s, and the checks of signoff/ps_core.toml 10 s together. One bench at tt through `signoff sim` took the following times on the same machine. They were taken on the first build, and the change, core and logic benches on the commits that added them.
 
 | Bench | Analysis | Time at tt, s |
 |---|---|---|
@@ -148,4 +150,5 @@ The whole of `.ci/run` took 310 s on 8 cores in a clean clone of commit a2d9134,
 | ripple | 1.1 us transient | 79 |
 | standby | 1 us transient | 22 |
 | bias | operating point | 1 |
+| logic | Icarus, truth table and reset test of the decoder RTL | 1 |
 | core (signoff/ps_core.toml) | AC sweep of four states on the extracted core | 2 |
