@@ -17,7 +17,7 @@ CROSSING_JOBS   ?= 4
 CROSSING_RUNS    = $(foreach bench,$(CROSSING_BENCHES),\
                      $(foreach corner,$(CROSSING_CORNERS),build/crossings/$(bench).$(corner).log))
 
-.PHONY: select test setup signoff flow layout layout-png crossings crossing-runs $(BENCHES) \
+.PHONY: select test setup signoff flow logic layout layout-png crossings crossing-runs $(BENCHES) \
         p1db noise model-band plots plot-runs
 
 # ------------------------------------------------------------------
@@ -60,6 +60,12 @@ signoff: setup layout
 # ------------------------------------------------------------------
 flow:
 	signoff sim $(CONFIG) flow
+
+# ------------------------------------------------------------------
+# Decoder RTL benches
+# ------------------------------------------------------------------
+logic:
+	signoff sim $(CONFIG) logic
 
 # ------------------------------------------------------------------
 # Core layout and its picture

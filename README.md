@@ -29,7 +29,7 @@ The following table gives every row of the specification, and the project's own 
 | Whole circuit, four states, typical | at most 5 deg | 0.25 deg | tt | select | met, extracted core |
 | Whole circuit, four states, every corner | at most 5 deg | 0.43 deg | ff_hot | select | met, extracted core |
 | Model against extracted transistors | at most 2 deg | | | model | not built |
-| Decoder RTL bench failures | 0 | | | logic | not built |
+| Decoder RTL bench failures | 0 | 0 | no corner | logic | met, not yet in a CI run |
 | Decoder flow slack | at least 0 ns | | | flow | not built |
 | Decoder flow violations | 0 | | | flow | not built |
 | Gain at 1.62 and 1.98 V, every corner (project's row) | at least -5 dB | -4.89 dB | ff_hot at 1.62 V | select | met, extracted core |
@@ -152,10 +152,11 @@ The output spectrum with 20 mVpp of 10 MHz ripple on VDD is shown below for the 
 | Path | Contents |
 |---|---|
 | spice/ | one subcircuit a block: ps_bias, ps_driver, ps_ppf, ps_mux, ps_core, ps_output, ps_decode, and the top level |
-| benches/ | ngspice testbenches (ac, select, wake, change, ripple, standby, bias, core for the drawn core, and p1db and noise outside CI), their common source and load, phase_measure.py and rf_measure.py |
+| benches/ | ngspice testbenches (ac, select, wake, change, ripple, standby, bias, core for the drawn core, and p1db and noise outside CI), their common source and load, phase_measure.py, rf_measure.py, and logic_bench.py, which runs the two Icarus benches of the decoder in benches/logic/ |
+| rtl/ | ps_decode.sv, the decoder's RTL |
 | layout/ | ps_core.py, the core's layout script, and render.py, which draws the picture of the core |
 | flow/ | the decoder through the stock OpenROAD flow: run.sh, its config.mk and SDC, the timing script and figures.py, which prints the slack and violation figures |
-| tests/ | tests of phase_measure.py, rf_measure.py, the crossing table and flow/figures.py, and planted faults in tests/faults/ |
+| tests/ | tests of phase_measure.py, rf_measure.py, logic_bench.py, the crossing table and flow/figures.py, and planted faults in tests/faults/ |
 | signoff/ | the sign-off configurations of the macro and of the drawn core, the locked limits and the pending list |
 | crossings/ | the crossing configuration, kept out of CI, and the script that writes doc/crossings.md |
 | curves/ | the configuration of the p1db and noise benches, kept out of CI |
@@ -166,6 +167,7 @@ The output spectrum with 20 mVpp of 10 MHz ripple on VDD is shown below for the 
 The project needs these tools:
 - `signoff`, the project's sign-off command, installed on the machine;
 - ngspice 45 and the SKY130 kit under $PDK_ROOT;
+- Icarus Verilog 12 or later (iverilog and vvp), which the logic bench runs;
 - Magic, Netgen and KLayout, which signoff runs for the core's DRC, LVS and extraction;
 - ORFS at $FLOW_HOME with its Yosys, OpenROAD and OpenSTA, for the decoder's flow (`make flow`);
 - Python 3 with numpy, pytest, matplotlib and the klayout module (installed by the commands below).
@@ -175,7 +177,7 @@ Two commands do all the set-up and the work on a fresh machine:
     make select       # the select bench at tt: four phases, gain and power
     bash .ci/run      # installs what it needs, then runs the tests: make test
 
-`make test` draws the core (`make layout`), runs the Python tests, then `signoff run` on every configuration in signoff/, and prints signoff/pending. It fails on SIGNOFF FAIL or ERROR. One bench at one corner runs with `make BENCH CORNER=ss_hot` (ac, select, wake, change, ripple, standby, bias). `make layout-png` redraws the picture of the core alone.
+`make test` draws the core (`make layout`), runs the Python tests, then `signoff run` on every configuration in signoff/, and prints signoff/pending. It fails on SIGNOFF FAIL or ERROR. One bench at one corner runs with `make BENCH CORNER=ss_hot` (ac, select, wake, change, ripple, standby, bias). `make logic` runs the decoder's RTL benches, which have no corner. `make layout-png` redraws the picture of the core alone.
 
 `make crossings` runs the bias, ac (without mismatch samples), select and change benches once at each crossing of crossings/phase_shifter.toml, four at a time (`CROSSING_JOBS=2` for fewer), and writes doc/crossings.md from their printed figures. That configuration lies outside signoff/, so CI does not run it.
 
@@ -192,6 +194,7 @@ The whole of `.ci/run` took 310 s on 8 cores in a clean clone of commit a2d9134,
 | ripple | 1.1 us transient | 79 |
 | standby | 1 us transient | 22 |
 | bias | operating point | 1 |
+| logic | Icarus, truth table and reset test of the decoder RTL | 1 |
 | core (signoff/ps_core.toml) | AC sweep of four states on the extracted core | 2 |
 | p1db (curves/phase_shifter.toml) | 64 transients of 40 ns | 380 |
 | noise (curves/phase_shifter.toml) | .noise of four states at one frequency | 5 |
