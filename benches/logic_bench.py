@@ -70,7 +70,8 @@ def run_bench(name, rtl, workdir):
     source = ROOT / "benches" / "logic" / f"{name}.sv"
     image = workdir / f"{name}.vvp"
     compiled = subprocess.run(
-        ["iverilog", "-g2012", "-Wall", "-s", name, "-o", str(image), str(source), str(rtl)],
+        ["iverilog", "-g2012", "-Wall", "-I", str(source.parent), "-s", name, "-o", str(image),
+         str(source), str(rtl)],
         capture_output=True, text=True)
     if compiled.returncode != 0:
         raise BenchError(f"{name}: iverilog failed\n{compiled.stdout}{compiled.stderr}")

@@ -318,17 +318,20 @@ def parse_arguments(argv):
     return parser.parse_args(argv)
 
 
-def main(argv=None):
-    args = parse_arguments(argv)
+def report(program, args):
     try:
         figures = args.measure(args)
     except MeasureError as error:
-        print(f"phase_measure: {error}", file=sys.stderr)
+        print(f"{program}: {error}", file=sys.stderr)
         return 2
 
     for name, value in figures:
         print(f"{name} = {float(value):.6g}")
     return 0
+
+
+def main(argv=None):
+    return report("phase_measure", parse_arguments(argv))
 
 
 if __name__ == "__main__":

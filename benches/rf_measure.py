@@ -12,7 +12,8 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 from phase_measure import (STEP_DEG, MeasureError, decibels, exact_cycles, is_number,  # noqa: E402
-                           phasor, positive_float, positive_int, read_record, resample, whole_cycles, wrap)
+                           phasor, positive_float, positive_int, read_record, report, resample, whole_cycles,
+                           wrap)
 
 SOURCE_OHMS         = 100.0         # differential, 50 ohm per side
 COMPRESSION_DB      = 1.0
@@ -274,16 +275,7 @@ def parse_arguments(argv):
 
 
 def main(argv=None):
-    args = parse_arguments(argv)
-    try:
-        figures = args.measure(args)
-    except MeasureError as error:
-        print(f"rf_measure: {error}", file=sys.stderr)
-        return 2
-
-    for name, value in figures:
-        print(f"{name} = {float(value):.6g}")
-    return 0
+    return report("rf_measure", parse_arguments(argv))
 
 
 if __name__ == "__main__":

@@ -3,11 +3,11 @@
 # ------------------------------------------------------------------
 
 import json
-import subprocess
-import sys
 from pathlib import Path
 
 import pytest
+
+from helpers import run_script
 
 SCRIPT    = Path(__file__).resolve().parents[1] / "flow" / "figures.py"
 ENDPOINTS = ["d0", "d1", "ri"]
@@ -79,12 +79,7 @@ def run(folder, timing, route=None, klayout=None):
     args += ["--endpoints", *ENDPOINTS]
     args += route if route is not None else route_files(folder)
     args += klayout if klayout is not None else klayout_file(folder)
-    result = subprocess.run([sys.executable, str(SCRIPT), *map(str, args)], capture_output=True, text=True)
-    figures = {}
-    for line in result.stdout.splitlines():
-        name, value = line.split("=")
-        figures[name.strip()] = float(value)
-    return result, figures
+    return run_script(SCRIPT, *args)
 
 
 def measure(folder, timing, **files):

@@ -2,12 +2,12 @@
 # test_phase_measure.py   known answers and errors for phase_measure
 # ------------------------------------------------------------------
 
-import subprocess
-import sys
 from pathlib import Path
 
 import numpy as np
 import pytest
+
+from helpers import measure_script, run_script
 
 SCRIPT = Path(__file__).resolve().parents[1] / "benches" / "phase_measure.py"
 FC     = 2.44e9
@@ -35,18 +35,11 @@ def write_record(path, time, **columns):
 
 
 def run(*args):
-    result = subprocess.run([sys.executable, str(SCRIPT), *map(str, args)], capture_output=True, text=True)
-    figures = {}
-    for line in result.stdout.splitlines():
-        name, value = line.split("=")
-        figures[name.strip()] = float(value)
-    return result, figures
+    return run_script(SCRIPT, *args)
 
 
 def measure(*args):
-    result, figures = run(*args)
-    assert result.returncode == 0, result.stderr
-    return figures
+    return measure_script(SCRIPT, *args)
 
 
 # ------------------------------------------------------------------

@@ -3,12 +3,13 @@
 # ------------------------------------------------------------------
 
 import math
-import subprocess
 import sys
 from pathlib import Path
 
 import numpy as np
 import pytest
+
+from helpers import measure_script, run_script
 
 BENCHES = Path(__file__).resolve().parents[1] / "benches"
 SCRIPT  = BENCHES / "rf_measure.py"
@@ -42,18 +43,11 @@ def write_columns(path, **columns):
 
 
 def run(*args):
-    result = subprocess.run([sys.executable, str(SCRIPT), *map(str, args)], capture_output=True, text=True)
-    figures = {}
-    for line in result.stdout.splitlines():
-        name, value = line.split("=")
-        figures[name.strip()] = float(value)
-    return result, figures
+    return run_script(SCRIPT, *args)
 
 
 def measure(*args):
-    result, figures = run(*args)
-    assert result.returncode == 0, result.stderr
-    return figures
+    return measure_script(SCRIPT, *args)
 
 
 def fails(*args, says):

@@ -20,16 +20,7 @@ module ps_decode_reset_tb;
     // ------------------------------------------------------------------
     // Output names
     // ------------------------------------------------------------------
-    function automatic string output_name (input int index);
-        case (index)
-            0:       return "d0";
-            1:       return "d1";
-            2:       return "d2";
-            3:       return "d3";
-            4:       return "ri";
-            default: return "rq";
-        endcase
-    endfunction
+    `include "ps_decode_outputs.svh"
 
     // ------------------------------------------------------------------
     // Every mix of 0, 1, x and z on the selects
