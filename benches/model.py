@@ -293,12 +293,12 @@ def column_lines(nets, points):
 
 
 def fill(template, **fields):
-    text = (DECKS / template).read_text()
+    text = Path(template).read_text()
     for key, value in fields.items():
         text = text.replace(f"@{key}@", str(value))
     left = re.findall(r"@[A-Z]+@", text)
     if left:
-        raise ModelError(f"{template}: unfilled fields {left}")
+        raise ModelError(f"{Path(template).name}: unfilled fields {left}")
     return text
 
 
@@ -328,7 +328,7 @@ def measure_block(block, nets, instance, bias, folder, header, netlist):
     if list(nets) != block.nodes:
         raise ModelError(f"{block.name}: nets {list(nets)} against nodes {block.nodes}")
     deck = folder / f"{block.name}.sp"
-    deck.write_text(fill("blocks.sp", HEADER=header, NETLIST=netlist, BIAS=bias,
+    deck.write_text(fill(DECKS / "blocks.sp", HEADER=header, NETLIST=netlist, BIAS=bias,
                          BLOCK=instance, HOLD=hold_lines(nets),
                          COLUMNS=column_lines(nets, FIT_POINTS)))
     block_folder = folder
@@ -413,7 +413,7 @@ def run_states(name, dut, pre, points, start, stop, folder):
     sub = folder / name
     sub.mkdir(exist_ok=True)
     deck = sub / "states.sp"
-    deck.write_text(fill("states.sp", DUT=dut, PRE=pre, POINTS=points,
+    deck.write_text(fill(DECKS / "states.sp", DUT=dut, PRE=pre, POINTS=points,
                          FSTART=f"{start:g}", FSTOP=f"{stop:g}"))
     run_ngspice(deck, sub)
     return read_states(sub, points)
