@@ -6,18 +6,17 @@
 import os
 import re
 import shutil
-import subprocess
 import sys
 from pathlib import Path
 
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+from logic_bench import BenchError, run_bench  # noqa: E402
 from model import ModelError, fill, run_ngspice  # noqa: E402
 
 ROOT    = Path(__file__).resolve().parents[1]
 RTL     = ROOT / "rtl" / "ps_decode.sv"
-BENCH   = ROOT / "benches" / "logic" / "ps_decode_codes_tb.sv"
 DECK    = ROOT / "benches" / "decoder" / "codes.sp"
 OUTPUTS = ["d0", "d1", "d2", "d3", "ri", "rq"]
 
@@ -56,16 +55,7 @@ def read_rtl(output):
 
 
 def run_rtl(folder):
-    image = folder / "codes.vvp"
-    compiled = subprocess.run(["iverilog", "-g2012", "-Wall", "-s", "ps_decode_codes_tb", "-o", str(image),
-                               str(BENCH), str(RTL)], capture_output=True, text=True)
-    if compiled.returncode != 0:
-        raise MatchError(f"iverilog failed\n{compiled.stdout}{compiled.stderr}")
-    simulated = subprocess.run(["vvp", "-n", str(image)], capture_output=True, text=True,
-                               stdin=subprocess.DEVNULL)
-    if simulated.returncode != 0:
-        raise MatchError(f"vvp exited {simulated.returncode}\n{simulated.stdout}{simulated.stderr}")
-    return read_rtl(simulated.stdout)
+    return read_rtl(run_bench("ps_decode_codes_tb", RTL, folder))
 
 
 # ------------------------------------------------------------------
@@ -126,7 +116,7 @@ def main():
         deck.write_text(fill(DECK, HEADER=header, NETLIST=netlist))
         run_ngspice(deck, folder)
         count, lines = mismatches(rtl, read_levels(folder / "codes.txt"))
-    except (MatchError, ModelError) as error:
+    except (MatchError, BenchError, ModelError) as error:
         print(f"decoder_match: {error}", file=sys.stderr)
         return 1
 
