@@ -331,8 +331,7 @@ def measure_block(block, nets, instance, bias, folder, header, netlist):
     deck.write_text(fill(DECKS / "blocks.sp", HEADER=header, NETLIST=netlist, BIAS=bias,
                          BLOCK=instance, HOLD=hold_lines(nets),
                          COLUMNS=column_lines(nets, FIT_POINTS)))
-    block_folder = folder
-    run_ngspice(deck, block_folder)
+    run_ngspice(deck, folder)
 
     size = len(nets)
     admittance = np.zeros((FIT_POINTS, size, size), dtype=complex)
@@ -431,7 +430,7 @@ def environment(name):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__)
+    parser = argparse.ArgumentParser(description="fits the model to block simulations and compares it with the circuit")
     parser.add_argument("--band", action="store_true",
                         help="compare model and circuit across the band, not at 2.44 GHz alone")
     arguments = parser.parse_args(argv)
