@@ -4,7 +4,7 @@ guidebeam is a phase shifter macro for 2.3 to 2.6 GHz in SKY130, built from 1.8 
 
 ## 1 Results
 
-The following table gives every row of the specification, and the project's own rows, with its worst figure from `signoff run signoff/phase_shifter.toml` in `.ci/run` on a clean clone of commit 019ed6b (the CI run). The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, 0 C), ss_hot (1.62 V, 85 C) and ff_hot (1.98 V, 85 C). The analog view is the drawn core (ps_core) as extracted, inside the other blocks as schematics with estimated wire loads and junction areas. The step error takes 30 fixed-seed mismatch samples at each corner. The guidebeam datasheet (doc/datasheet.md) gives the least and greatest figure of each row, the figures at each corner, the pins and states, the model, the layout and the typical curves.
+The following table gives every row of the specification, and the project's own rows, with its worst figure from `signoff run signoff/phase_shifter.toml` in `.ci/run` on a clean clone of commit 82499d2 (the CI run). The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, 0 C), ss_hot (1.62 V, 85 C) and ff_hot (1.98 V, 85 C). The analog view is the drawn core (ps_core) as extracted, inside the other blocks as schematics with estimated wire loads and junction areas. The step error takes 30 fixed-seed mismatch samples at each corner. The guidebeam datasheet (doc/datasheet.md) gives the least and greatest figure of each row, the figures at each corner, the pins and states, the model, the layout and the typical curves.
 
 | Row | Limit | Worst | Corner | Bench | View |
 |---|---|---|---|---|---|
@@ -24,6 +24,7 @@ The following table gives every row of the specification, and the project's own 
 | Gain at 1.62 and 1.98 V, every corner (project's row) | at least -5 dB | -4.89 dB | ff_hot at 1.62 V | select | extracted core |
 | Phase error 20 ns after a change of state that follows a wake-up (project's row) | at most 1 deg | 0.16 deg | ss_hot | change | extracted core |
 | Model's own step error over the band (project's row) | at most 0.5 deg | 0.25 deg | ff_hot | model | model |
+| Transistor decoder against the RTL, every input code, mismatches (project's row) | 0 | 0 | every corner | decoder | decoder schematic |
 | Core step error, no mismatch (project's row, signoff/ps_core.toml) | at most 1.5 deg | 0.18 deg | ff_hot | core | extracted core |
 
 Both configurations end in SIGNOFF PASS in the CI run, and all four planted faults are caught. Only a last line of SIGNOFF PASS is signed off. signoff/pending still lists the architecture's small-signal gain and ripple budgets, which the design misses without missing a row of the specification, and one open finding of the design review (the guidebeam datasheet, section 10).
@@ -33,11 +34,11 @@ Both configurations end in SIGNOFF PASS in the CI run, and all four planted faul
 | Path | Contents |
 |---|---|
 | spice/ | one subcircuit a block: ps_bias, ps_driver, ps_ppf, ps_mux, ps_core, ps_output, ps_decode, and the top level |
-| benches/ | ngspice testbenches (ac, select, wake, change, ripple, standby, bias, core for the drawn core, and p1db and noise outside CI), the bench reference, ports and common instance, phase_measure.py and rf_measure.py, model.py with its decks in benches/model/, and logic_bench.py, which runs the two Icarus benches of the decoder in benches/logic/ |
+| benches/ | ngspice testbenches (ac, select, wake, change, ripple, standby, bias, core for the drawn core, and p1db and noise outside CI), the bench reference, ports and common instance, phase_measure.py and rf_measure.py, model.py with its decks in benches/model/, logic_bench.py, which runs the two Icarus benches of the decoder in benches/logic/, and decoder_match.py with its deck in benches/decoder/ |
 | rtl/ | ps_decode.sv, the decoder's RTL |
 | layout/ | ps_core.py, the core's layout script, and render.py, which draws the picture of the core |
 | flow/ | the decoder through the stock OpenROAD flow: run.sh, its config.mk and SDC, the timing script and figures.py, which prints the slack and violation figures |
-| tests/ | tests of phase_measure.py, rf_measure.py, model.py, logic_bench.py, the crossing table and flow/figures.py, and planted faults in tests/faults/ |
+| tests/ | tests of phase_measure.py, rf_measure.py, model.py, logic_bench.py, decoder_match.py, the crossing table and flow/figures.py, and planted faults in tests/faults/ |
 | signoff/ | the sign-off configurations of the macro and of the drawn core, the locked limits and the pending list |
 | crossings/ | the crossing configuration, kept out of CI, and the script that writes doc/crossings.md |
 | curves/ | the configuration of the p1db, noise and model_band benches, kept out of CI |
@@ -60,13 +61,13 @@ Two commands do all the set-up and the work on a fresh machine:
     make select       # the select bench at tt: four phases, gain and power
     bash .ci/run      # installs what it needs, then runs the tests: make test
 
-`make test` draws the core (`make layout`), runs the Python tests, then `signoff run` on every configuration in signoff/, and prints signoff/pending. It fails on SIGNOFF FAIL or ERROR. One bench at one corner runs with `make BENCH CORNER=ss_hot` (ac, select, wake, change, ripple, standby, bias). `make logic` runs the decoder's RTL benches, which have no corner. `make layout-png` redraws the picture of the core alone.
+`make test` draws the core (`make layout`), runs the Python tests, then `signoff run` on every configuration in signoff/, and prints signoff/pending. It fails on SIGNOFF FAIL or ERROR. One bench at one corner runs with `make BENCH CORNER=ss_hot` (ac, select, wake, change, ripple, standby, bias, model, decoder). `make logic` runs the decoder's RTL benches, which have no corner. `make layout-png` redraws the picture of the core alone.
 
 `make crossings` runs the bias, ac (without mismatch samples), select and change benches once at each crossing of crossings/phase_shifter.toml, four at a time (`CROSSING_JOBS=2` for fewer), and writes doc/crossings.md from their printed figures. That configuration lies outside signoff/, so CI does not run it.
 
 `make p1db` and `make noise` run the benches of the typical values in the datasheet (`CORNER=ss_hot` moves them), `make model-band` compares the model with the circuit at every point of the band at the four corners, and `make plots` redraws every picture (`PLOT_JOBS=1` for one simulation at a time). `make flow` runs the decoder through the OpenROAD flow alone.
 
-The whole of `.ci/run` took 420 s on 8 cores in a clean clone of commit 019ed6b, of which the spec check of phase_shifter took 287 s and its three planted faults 94 s, and the checks of signoff/ps_core.toml 10 s together. One bench at tt through `signoff sim` took the following times on the same machine. They were taken on the first build, and the later benches on the commits that added them.
+The whole of `.ci/run` took 443 s on 8 cores in a clean clone of commit 82499d2, of which the spec check of phase_shifter took 305 s and its three planted faults 99 s, and the checks of signoff/ps_core.toml 11 s together. One bench at tt through `signoff sim` took the following times on the same machine. They were taken on the first build, and the later benches on the commits that added them.
 
 | Bench | Analysis | Time at tt, s |
 |---|---|---|
@@ -77,8 +78,9 @@ The whole of `.ci/run` took 420 s on 8 cores in a clean clone of commit 019ed6b,
 | ripple | 1.1 us transient | 79 |
 | standby | 1 us transient | 22 |
 | bias | operating point | 1 |
-| model | three block fits, the model and the whole circuit in AC | 9 |
+| model | three block fits, the model and the whole circuit in AC | 7 |
 | logic | Icarus, truth table and reset test of the decoder RTL | 1 |
+| decoder | 40 ns transient of the transistor decoder, and the RTL in Icarus | 3 |
 | flow | the decoder through the stock OpenROAD flow on 2 cores | 61 to 73 |
 | core (signoff/ps_core.toml) | AC sweep of four states on the extracted core | 2 |
 | p1db (curves/phase_shifter.toml) | 64 transients of 40 ns | 380 |

@@ -47,7 +47,7 @@ The decoder drives d0 to d3 high for states 00 to 11, ri with SEL0 high and rq w
 
 ### 5.1 Conditions
 
-Every figure in this section comes from one run, `signoff run signoff/phase_shifter.toml` in `.ci/run` on a clean clone of commit 019ed6b (the CI run). The conditions are those of the testbenches: a 200 mVpp differential EMF at 2.44 GHz from 50 ohm per side, 1 kohm and 200 fF per output pin, a 20 uA reference fed from VDD through a PMOS current source, and SEL and EN driven through 1 kohm with 100 ps edges. The corners are listed in the following table.
+Every figure in this section comes from one run, `signoff run signoff/phase_shifter.toml` in `.ci/run` on a clean clone of commit 82499d2 (the CI run). The conditions are those of the testbenches: a 200 mVpp differential EMF at 2.44 GHz from 50 ohm per side, 1 kohm and 200 fF per output pin, a 20 uA reference fed from VDD through a PMOS current source, and SEL and EN driven through 1 kohm with 100 ps edges. The corners are listed in the following table.
 
 | Corner | Process | Resistors and capacitors | VDD, V | Temperature, C |
 |---|---|---|---|---|
@@ -85,6 +85,7 @@ The project adds the rows in the following table, from the same run.
 | Gain at 2.44 GHz, worst state, at 1.62 and 1.98 V at every corner | at least -5 dB | -4.89 dB | -0.80 dB | ff_hot at 1.62 V | extracted |
 | Phase error 20 ns after a change of state that follows a wake-up | at most 1 deg | 0.007 deg | 0.16 deg | ss_hot | extracted |
 | Model's own step error over the band, the systematic part | at most 0.5 deg | 0.095 deg | 0.25 deg | ff_hot | model |
+| Transistor decoder against the RTL, every input code, mismatches | 0 | 0 | 0 | every corner | decoder schematic |
 
 ### 5.3 Figures at each corner
 
@@ -217,6 +218,7 @@ The ports leave the cell as listed in the following table.
 | standby | 1 us transient, EN low | standby current |
 | model | block fits, model and whole circuit in AC | model agreement, model step error |
 | logic | Icarus truth-table bench and reset test | logic bench |
+| decoder | 40 ns transient of the transistor decoder through the eight input codes, against the RTL | decoder match |
 | flow | the decoder through the stock OpenROAD flow | flow slack, flow violations |
 | core (signoff/ps_core.toml) | AC sweep of the extracted core alone | core step error |
 
@@ -233,7 +235,7 @@ Each planted fault is a patch that signoff applies to a copy of the project, and
 
 ### 9.3 Decoder logic
 
-benches/logic/ps_decode_tb.sv compares the RTL with a case table of the truth table over all eight codes of SEL1, SEL0 and EN, upward and then downward, 96 checks. benches/logic/ps_decode_reset_tb.sv holds EN low with each select at 0, 1, x and z, and fails any output that is not exactly 0, 96 checks. benches/logic_bench.py runs both in Icarus and prints the total of failures. The transistor decoder of spice/ps_decode.spice is held to the same function only through the whole circuit: the select bench steps it through the four states, the phase rows fail when a drive is wrong (as the planted fault_circuit_phase shows), and the standby and wake benches hold EN low. No bench compares it with the RTL code by code.
+benches/logic/ps_decode_tb.sv compares the RTL with a case table of the truth table over all eight codes of SEL1, SEL0 and EN, upward and then downward, 96 checks. benches/logic/ps_decode_reset_tb.sv holds EN low with each select at 0, 1, x and z, and fails any output that is not exactly 0, 96 checks. benches/logic_bench.py runs both in Icarus and prints the total of failures. The decoder bench (benches/decoder_match.py) holds the transistor decoder of spice/ps_decode.spice to the RTL at every corner. It runs a third Icarus bench that prints the RTL's six outputs for each of the eight codes, steps the transistor decoder through the same codes in a 40 ns transient with 60 fF on each output, and counts each output that does not lie within 10 % of VDD of the rail that the RTL gives, 4.9 ns into its code. With the planted slip of fault_circuit_phase applied, it reads 2 mismatches at tt (d3 in codes 110 and 111).
 
 flow/run.sh takes rtl/ps_decode.sv through the stock OpenROAD flow for sky130hd to a routed result and times it with OpenSTA on the final netlist and parasitics. The timing settings are given in the following table.
 
