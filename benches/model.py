@@ -13,6 +13,9 @@ from pathlib import Path
 
 import numpy as np
 
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from phase_measure import step_errors, wrap  # noqa: E402
+
 ROOT  = Path(__file__).resolve().parents[1]
 DECKS = ROOT / "benches" / "model"
 VA    = ROOT / "model" / "phase_shifter.va"
@@ -22,7 +25,6 @@ BAND_HZ     = (2.3e9, 2.6e9)
 FIT_POINTS  = 7       # 2.3 to 2.6 GHz in 50 MHz steps
 BAND_POINTS = 31      # 10 MHz steps, as the ac bench
 STATES      = 4
-STEP_DEG    = 90.0
 
 
 class ModelError(Exception):
@@ -371,18 +373,9 @@ def model_card(parameters):
 # Figures
 # ------------------------------------------------------------------
 
-def wrap_deg(angle):
-    return (np.asarray(angle) + 180.0) % 360.0 - 180.0
-
-
 def step_error_deg(responses):
     """Largest |step - 90| over the band and the four adjacent pairs."""
-    responses = np.asarray(responses)
-    worst = 0.0
-    for state in range(STATES):
-        step = wrap_deg(np.angle(responses[state] / responses[(state + 1) % STATES], deg=True))
-        worst = max(worst, float(np.max(np.abs(step - STEP_DEG))))
-    return worst
+    return float(np.max(step_errors(np.angle(np.asarray(responses), deg=True))))
 
 
 def gain_db(responses):
@@ -397,7 +390,12 @@ def gain_spread_db(responses):
 
 def phase_error_deg(model, circuit):
     """Largest phase difference between model and circuit, any state."""
-    return float(np.max(np.abs(wrap_deg(np.angle(np.asarray(model) / np.asarray(circuit), deg=True)))))
+    return float(np.max(np.abs(wrap(np.angle(np.asarray(model) / np.asarray(circuit), deg=True)))))
+
+
+def gain_error_db(model, circuit):
+    """Largest gain difference between model and circuit, any state."""
+    return float(np.max(np.abs(20 * np.log10(np.abs(np.asarray(model) / np.asarray(circuit))))))
 
 
 def read_states(folder, points):
@@ -478,20 +476,18 @@ def main(argv=None):
                              f".include {ROOT}/benches/ports.sp",
                              "xdut inp inn outp outn sel1 sel0 en ibias vdd vss  phase_shifter"])
     if arguments.band:
-        frequency, circuit = run_states("circuit", circuit_dut, "", points, start, stop, folder)
-        error = phase_error_deg(model, circuit)
-        gain_error = float(np.max(np.abs(20 * np.log10(np.abs(model / circuit)))))
+        _, circuit = run_states("circuit", circuit_dut, "", points, start, stop, folder)
+        compared = model
     else:
         _, circuit = run_states("circuit", circuit_dut, "", 1, CENTRE_HZ, CENTRE_HZ, folder)
         centre = int(np.argmin(np.abs(band - CENTRE_HZ)))
         if abs(band[centre] - CENTRE_HZ) > 1e3:
             raise ModelError(f"no point at {CENTRE_HZ:g} Hz in the model's sweep")
-        error = phase_error_deg(model[:, centre:centre + 1], circuit)
-        gain_error = float(np.max(np.abs(20 * np.log10(np.abs(model[:, centre:centre + 1] / circuit)))))
+        compared = model[:, centre:centre + 1]
 
     # figures
-    print(f"error_deg = {error:.4f}")
-    print(f"gain_error_db = {gain_error:.4f}")
+    print(f"error_deg = {phase_error_deg(compared, circuit):.4f}")
+    print(f"gain_error_db = {gain_error_db(compared, circuit):.4f}")
     print(f"step_error_deg = {step_error_deg(model):.4f}")
     print(f"gain_db = {gain_db(model):.4f}")
     print(f"gain_spread_db = {gain_spread_db(model):.4f}")

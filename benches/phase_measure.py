@@ -107,6 +107,17 @@ def wrap(degrees):
     return 180.0 - np.mod(180.0 - degrees, 360.0)
 
 
+def step_errors(phases):
+    """|step - 90| from each state to the next, 11 to 00 included.
+
+    phases in degrees, states on the first axis. The error is wrapped as
+    well as the step: a half-turn step measured as -179.99 deg must read
+    90, not 270.
+    """
+    steps = wrap(phases - np.roll(phases, -1, axis=0))
+    return np.abs(wrap(steps - STEP_DEG))
+
+
 def decibels(ratio):
     # Floor at -300 dB so that an exact zero still prints as a number.
     return 20.0 * math.log10(max(ratio, 1e-15))
@@ -159,13 +170,11 @@ def measure_select(args):
         stop = args.t0 + (k + 1) * args.state
         responses.append(transfer(record, args, stop - cycles * period, cycles, f"state {k}"))
 
-    # Wrap the error as well as the step: a half-turn step measured as -179.99 deg must read 90, not 270.
     phases = np.degrees(np.angle(responses))
-    steps = wrap(phases - np.roll(phases, -1))
     gains = [decibels(abs(response)) for response in responses]
 
     figures = [(f"phase_{k}_deg", wrap(phase)) for k, phase in enumerate(phases)]
-    figures.append(("step_error_deg", np.max(np.abs(wrap(steps - STEP_DEG)))))
+    figures.append(("step_error_deg", np.max(step_errors(phases))))
     figures.append(("gain_db", min(gains)))
     figures.append(("gain_spread_db", max(gains) - min(gains)))
     return figures
