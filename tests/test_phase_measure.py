@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from helpers import measure_script, run_script
+from helpers import measure_script, run_script, uneven_time
 
 SCRIPT = Path(__file__).resolve().parents[1] / "benches" / "phase_measure.py"
 FC     = 2.44e9
@@ -18,14 +18,6 @@ OMEGA  = 2 * np.pi * FC
 # ------------------------------------------------------------------
 # Helpers
 # ------------------------------------------------------------------
-
-def uneven_time(stop, points_per_cycle=100, seed=1):
-    rng = np.random.default_rng(seed)
-    step = 1.0 / FC / points_per_cycle
-    count = int(1.2 * stop / step)
-    time = np.concatenate([[0.0], np.cumsum(step * (0.5 + rng.random(count)))])
-    return np.append(time[time < stop], stop)
-
 
 def write_record(path, time, **columns):
     with open(path, "w") as handle:
@@ -50,7 +42,7 @@ SELECT = ["--t0", 10e-9, "--state", 60e-9, "--window", 20e-9]
 
 
 def select_record(path, phases_deg, amplitudes):
-    time = uneven_time(260e-9)
+    time = uneven_time(260e-9, FC)
     state = np.clip(((time - 10e-9) // 60e-9).astype(int), 0, len(phases_deg) - 1)
     phases = np.radians(phases_deg)[state]
     out = np.asarray(amplitudes)[state] * np.cos(OMEGA * time + phases + 0.4)
@@ -100,7 +92,7 @@ T_EN = 20e-9
 
 
 def wake_record(path, out):
-    time = uneven_time(400e-9)
+    time = uneven_time(400e-9, FC)
     return write_record(path, time, out=out(time), emf=0.1 * np.cos(OMEGA * time))
 
 
@@ -139,7 +131,7 @@ SETTLED_WINDOW = (100e-9 - np.floor(20e-9 * FC) / FC, 100e-9)
 
 def change_record(path, offsets_deg, stop=430e-9):
     # State k starts at 30 + 100 k ns with a phase offset that decays from the change.
-    time = uneven_time(stop)
+    time = uneven_time(stop, FC)
     state = np.clip(((time - 30e-9) // 100e-9).astype(int), -1, len(offsets_deg) - 1)
     after = time - 30e-9 - state * 100e-9
     targets = np.radians([-90.0, -180.0, -270.0, 0.0])[state]
@@ -176,7 +168,7 @@ def test_change_picks_worst(tmp_path, offsets):
 
 
 def test_change_missing_column_fails(tmp_path):
-    time = uneven_time(430e-9)
+    time = uneven_time(430e-9, FC)
     record = write_record(tmp_path / "change.txt", time, out=np.cos(OMEGA * time))
     check_failure("change", record, *CHANGE)
 
@@ -207,7 +199,7 @@ RIPPLE = ["--t0", 0, "--state", 250e-9, "--states", 2, "--window", 200e-9]
 
 
 def ripple_record(path, out):
-    time = uneven_time(500e-9)
+    time = uneven_time(500e-9, FC)
     return write_record(path, time, out=out(time), emf=0.1 * np.cos(OMEGA * time))
 
 

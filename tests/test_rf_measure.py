@@ -9,7 +9,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from helpers import measure_script, run_script
+from helpers import measure_script, run_script, uneven_time
 
 BENCHES = Path(__file__).resolve().parents[1] / "benches"
 SCRIPT  = BENCHES / "rf_measure.py"
@@ -26,14 +26,6 @@ BOLTZMANN = 1.380649e-23
 # ------------------------------------------------------------------
 # Helpers
 # ------------------------------------------------------------------
-
-def uneven_time(stop, points_per_cycle=100, seed=1):
-    rng = np.random.default_rng(seed)
-    step = 1.0 / FC / points_per_cycle
-    count = int(1.2 * stop / step)
-    time = np.concatenate([[0.0], np.cumsum(step * (0.5 + rng.random(count)))])
-    return np.append(time[time < stop], stop)
-
 
 def write_columns(path, **columns):
     with open(path, "w") as handle:
@@ -75,7 +67,7 @@ def gain_db(peak, knee, slope):
 
 
 def sweep(folder, state, knee, slope, gain=gain_db):
-    time = uneven_time(40e-9)
+    time = uneven_time(40e-9, FC)
     for level in range(LEVELS):
         peak = emf_peak(level)
         emf = peak * np.cos(OMEGA * time + 0.3)
@@ -152,7 +144,7 @@ def test_p1db_garbled_record_fails(tmp_path):
 
 def test_p1db_unsettled_record_fails(tmp_path):
     sweep(tmp_path, 0, knee=5, slope=0.3)
-    time = uneven_time(40e-9)
+    time = uneven_time(40e-9, FC)
     emf = 0.02 * np.cos(OMEGA * time)
     out = 0.02 * (0.5 + time / 40e-9) * np.cos(OMEGA * time)
     write_columns(tmp_path / "p1db_0_2.txt", time=time, out=out, emf=emf)
@@ -241,7 +233,7 @@ def test_nf_nan_fails(tmp_path):
 # ------------------------------------------------------------------
 
 def ripple_record(upper, lower):
-    time = uneven_time(300e-9)
+    time = uneven_time(300e-9, FC)
     out = (0.2 * np.cos(OMEGA * time)
            + 0.2 * upper * np.cos((OMEGA + 2 * np.pi * FM) * time)
            + 0.2 * lower * np.cos((OMEGA - 2 * np.pi * FM) * time))
@@ -302,7 +294,7 @@ def test_transfer_functions_missing_column_fails(tmp_path):
 # ------------------------------------------------------------------
 
 def test_cycle_phases_known_drift():
-    time = uneven_time(200e-9)
+    time = uneven_time(200e-9, FC)
     drift = np.radians(30.0) * np.exp(-time / 20e-9)
     record = {"time": time,
               "out": 0.08 * np.cos(OMEGA * time - np.radians(45) + drift),
@@ -316,7 +308,7 @@ def test_cycle_phases_known_drift():
 
 
 def test_cycle_phases_dead_source_fails():
-    time = uneven_time(100e-9)
+    time = uneven_time(100e-9, FC)
     record = {"time": time, "out": np.cos(OMEGA * time), "emf": np.zeros_like(time)}
     with pytest.raises(MeasureError, match="no carrier on 'emf'"):
         rf_measure.cycle_phases(record, "out", "emf", FC, 20e-9)
