@@ -53,7 +53,7 @@ end
 * ------------------------------------------------------------------
 * reference tail unit and the pair replica above it
 let reference_tail_margin_v  = @m.xdut.xbias.xdtail.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xbias.xdtail.msky130_fd_pr__nfet_01v8[vdsat]
-let tail_replica_margin_v    = @m.xdut.xbias.xrtail.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xbias.xrtail.msky130_fd_pr__nfet_01v8[vdsat]
+let tail_replica_margin_v    = @m.xdut.xbias.xrtail.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xdut.xbias.xrtail.msky130_fd_pr__nfet_01v8_lvt[vdsat]
 * the wake-up clamp beside the replica must stay off
 let tail_bypass_ua           = 1e6*@m.xdut.xbias.xbtail.msky130_fd_pr__nfet_01v8[id]
 * current the drain tracking sink takes from the tail unit

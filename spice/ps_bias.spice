@@ -81,7 +81,7 @@ xpctail vtail   vcasp  dptail  vdd  sky130_fd_pr__pfet_01v8  l=0.5 w=100 nf=24
 
 * The tail unit stands under a replica of the driver pair at the pair's
 * density with its gate on VB1, so its drain copies the tails' own VDS.
-xrtail  vtail  vb1    stail  vss  sky130_fd_pr__nfet_01v8  l=0.15 w=16 nf=4
+xrtail  vtail  vb1    stail  vss  sky130_fd_pr__nfet_01v8_lvt  l=0.15 w=16 nf=4
 + ad={2*4*0.29} as={3*4*0.29} pd={2*2*(4+0.29)} ps={2*3*(4+0.29)}
 * One fifteenth of a tail, 5 um fingers as in the tails. Two fingers
 * ran 1 % high at ss and 0.5 % low at ff against the 60-finger tails.
@@ -143,7 +143,7 @@ xpvb1   dpvb1  pgate  vdd    vdd  sky130_fd_pr__pfet_01v8  l=0.5 w=28 nf=7
 xpcvb1  vb1    vcasp  dpvb1  vdd  sky130_fd_pr__pfet_01v8  l=0.5 w=36 nf=9
 + ad={4*4*0.29} as={5*4*0.29} pd={2*4*(4+0.29)} ps={2*5*(4+0.29)}
 * 4 um fingers as in the pair, at 0.8 of its density
-xdvb1   vb1    vb1    svb1   vss  sky130_fd_pr__nfet_01v8  l=0.15 w=8 nf=2
+xdvb1   vb1    vb1    svb1   vss  sky130_fd_pr__nfet_01v8_lvt  l=0.15 w=8 nf=2
 + ad={1*4*0.29} as={2*4*0.29} pd={2*1*(4+0.29)} ps={2*2*(4+0.29)}
 xrvb1   svb1   kvb1   vss  sky130_fd_pr__res_high_po  w=1 l=8.75
 xkvb1   kvb1   vknee  vss    vss  sky130_fd_pr__nfet_01v8  l=0.25 w=17.5 nf=5
@@ -156,7 +156,7 @@ xpvb3   dpvb3  pgate  vdd    vdd  sky130_fd_pr__pfet_01v8  l=0.5 w=28 nf=7
 xpcvb3  vb3    vcasp  dpvb3  vdd  sky130_fd_pr__pfet_01v8  l=0.5 w=36 nf=9
 + ad={4*4*0.29} as={5*4*0.29} pd={2*4*(4+0.29)} ps={2*5*(4+0.29)}
 * one 4 um finger as in the pair, at 0.93 of its density
-xdvb3   vb3    vb3    svb3   vss  sky130_fd_pr__nfet_01v8  l=0.15 w=4 nf=1
+xdvb3   vb3    vb3    svb3   vss  sky130_fd_pr__nfet_01v8_lvt  l=0.15 w=4 nf=1
 + ad={4*0.29} as={4*0.29} pd={2*(4+0.29)} ps={2*(4+0.29)}
 xrvb3   svb3   kvb3   vss  sky130_fd_pr__res_high_po  w=1 l=8.65
 xkvb3   kvb3   vknee  vss    vss  sky130_fd_pr__nfet_01v8  l=0.25 w=17.5 nf=5

@@ -15,10 +15,11 @@ xrb1n  vb1  gn  vss  sky130_fd_pr__res_high_po  w=1 l=6.5
 * ------------------------------------------------------------------
 * Input pair
 * ------------------------------------------------------------------
-* gm/Id near 12 at 1.5 mA, 4 um fingers
-xm1    dp  gp  tail  vss  sky130_fd_pr__nfet_01v8  l=0.15 w=120 nf=30
+* gm/Id near 12 at 1.5 mA, 4 um fingers. The low-threshold device gives
+* 13 % more gm at the same current and sits 0.1 V lower at the gate.
+xm1    dp  gp  tail  vss  sky130_fd_pr__nfet_01v8_lvt  l=0.15 w=120 nf=30
 + ad={15*4*0.29} as={16*4*0.29} pd={2*15*(4+0.29)} ps={2*16*(4+0.29)}
-xm2    dn  gn  tail  vss  sky130_fd_pr__nfet_01v8  l=0.15 w=120 nf=30
+xm2    dn  gn  tail  vss  sky130_fd_pr__nfet_01v8_lvt  l=0.15 w=120 nf=30
 + ad={15*4*0.29} as={16*4*0.29} pd={2*15*(4+0.29)} ps={2*16*(4+0.29)}
 
 * 500 ohm drops 0.7 V at tt; the drain may sit below the gate by less

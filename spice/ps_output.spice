@@ -16,16 +16,17 @@ xrb3n  vb3  gn  vss  sky130_fd_pr__res_high_po  w=1 l=14.2
 * ------------------------------------------------------------------
 * Output pair
 * ------------------------------------------------------------------
-* gm/Id near 11 at 1.5 mA; wider pairs load MP more than they gain
-* (60 to 100 um tried)
-xm1    dp  gp  tail  vss  sky130_fd_pr__nfet_01v8  l=0.15 w=72 nf=18
+* gm/Id near 11 at 1.5 mA, low threshold as in the driver; wider pairs
+* load MP more than they gain (60 to 100 um tried)
+xm1    dp  gp  tail  vss  sky130_fd_pr__nfet_01v8_lvt  l=0.15 w=72 nf=18
 + ad={9*4*0.29} as={10*4*0.29} pd={2*9*(4+0.29)} ps={2*10*(4+0.29)}
-xm2    dn  gn  tail  vss  sky130_fd_pr__nfet_01v8  l=0.15 w=72 nf=18
+xm2    dn  gn  tail  vss  sky130_fd_pr__nfet_01v8_lvt  l=0.15 w=72 nf=18
 + ad={9*4*0.29} as={10*4*0.29} pd={2*9*(4+0.29)} ps={2*10*(4+0.29)}
 
-* 560 ohm drops 0.8 V at tt, the drain below the gate as in the driver
-xrl3p  vdd  dp  vss  sky130_fd_pr__res_high_po  w=4 l=5.7
-xrl3n  vdd  dn  vss  sky130_fd_pr__res_high_po  w=4 l=5.7
+* 490 ohm drops 0.74 V at tt and leaves 0.2 V of gate-drain margin to
+* threshold at ss_hot with 1.62 V, where 560 ohm left 0.12 V
+xrl3p  vdd  dp  vss  sky130_fd_pr__res_high_po  w=4 l=5.0
+xrl3n  vdd  dn  vss  sky130_fd_pr__res_high_po  w=4 l=5.0
 
 * 3 mA, 30 units of the tail diode
 xtail  tail  vtail  vss  vss  sky130_fd_pr__nfet_01v8  l=0.25 w=300 nf=60
