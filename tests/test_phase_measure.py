@@ -2,6 +2,10 @@
 # test_phase_measure.py   known answers and errors for phase_measure
 # ------------------------------------------------------------------
 
+import importlib.util
+import re
+import shlex
+import tomllib
 from pathlib import Path
 
 import numpy as np
@@ -10,6 +14,9 @@ import pytest
 from helpers import measure_script, run_script, uneven_time
 
 SCRIPT = Path(__file__).resolve().parents[1] / "benches" / "phase_measure.py"
+_SPEC  = importlib.util.spec_from_file_location("phase_measure", SCRIPT)
+phase_measure = importlib.util.module_from_spec(_SPEC)
+_SPEC.loader.exec_module(phase_measure)
 FC     = 2.44e9
 FM     = 10e6
 OMEGA  = 2 * np.pi * FC
@@ -195,22 +202,43 @@ def test_change_early_window_past_state_fails(tmp_path):
 # Ripple
 # ------------------------------------------------------------------
 
-RIPPLE = ["--t0", 0, "--state", 250e-9, "--states", 2, "--window", 200e-9]
+# As in the ripple bench: each state ends in a 100 ns window, one ripple
+# period and 244 carrier periods, 30 ns after the change into it. The
+# windows here are 30 to 130 ns and 160 to 260 ns.
+RIPPLE        = ["--t0", 0, "--state", 130e-9, "--states", 2, "--window", 100e-9]
+RIPPLE_STOP   = 260e-9
+RIPPLE_CHANGE = 145e-9     # between the two windows
+OMEGA_M       = 2 * np.pi * FM
 
 
-def ripple_record(path, out):
-    time = uneven_time(500e-9, FC)
+def ripple_record(path, out, stop=RIPPLE_STOP):
+    time = uneven_time(stop, FC)
     return write_record(path, time, out=out(time), emf=0.1 * np.cos(OMEGA * time))
 
 
 def test_ripple_pure_tone(tmp_path):
     record = ripple_record(tmp_path / "ripple.txt", lambda time: 0.1 * np.cos(OMEGA * time + 0.3))
-    assert measure("ripple", record, *RIPPLE)["sideband_dbc"] < -100
+    figures = measure("ripple", record, *RIPPLE)
+    for name in ["sideband_0_dbc", "sideband_1_dbc", "sideband_dbc"]:
+        assert figures[name] < -100
 
 
 def test_ripple_amplitude_modulation(tmp_path):
     def out(time):
-        return 0.1 * (1 + 0.01 * np.cos(2 * np.pi * FM * time)) * np.cos(OMEGA * time)
+        return 0.1 * (1 + 0.01 * np.cos(OMEGA_M * time)) * np.cos(OMEGA * time)
+
+    figures = measure("ripple", ripple_record(tmp_path / "ripple.txt", out), *RIPPLE)
+    for name in ["sideband_0_dbc", "sideband_1_dbc", "sideband_dbc"]:
+        assert figures[name] == pytest.approx(-46.02, abs=0.1)
+
+
+@pytest.mark.parametrize("side", [-1, 1])
+def test_ripple_amplitude_modulation_each_side(tmp_path, side):
+    # 1 % AM puts 0.5 % of the carrier on each side. Taking the other side
+    # away leaves this one alone to read -46.02 dBc.
+    def out(time):
+        modulated = 0.1 * (1 + 0.01 * np.cos(OMEGA_M * time)) * np.cos(OMEGA * time)
+        return modulated - 0.0005 * np.cos((OMEGA - side * OMEGA_M) * time)
 
     figures = measure("ripple", ripple_record(tmp_path / "ripple.txt", out), *RIPPLE)
     for name in ["sideband_0_dbc", "sideband_1_dbc", "sideband_dbc"]:
@@ -219,27 +247,95 @@ def test_ripple_amplitude_modulation(tmp_path):
 
 def test_ripple_modulation_in_one_state(tmp_path):
     def out(time):
-        ripple = np.where(time >= 275e-9, 0.01 * np.cos(2 * np.pi * FM * time), 0.0)
+        ripple = np.where(time >= RIPPLE_CHANGE, 0.01 * np.cos(OMEGA_M * time), 0.0)
         return 0.1 * (1 + ripple) * np.cos(OMEGA * time)
 
     figures = measure("ripple", ripple_record(tmp_path / "ripple.txt", out), *RIPPLE)
     assert figures["sideband_0_dbc"] < -100
+    assert figures["sideband_1_dbc"] == pytest.approx(-46.02, abs=0.1)
     assert figures["sideband_dbc"] == pytest.approx(-46.02, abs=0.1)
 
 
 @pytest.mark.parametrize("state", [0, 1])
 @pytest.mark.parametrize("side", [-1, 1])
 def test_ripple_picks_worst_state_and_side(tmp_path, state, side):
+    # -40 dBc on one side in one state, -60 dBc on the other side throughout
     def out(time):
-        chosen = (time < 275e-9) if state == 0 else (time >= 275e-9)
-        loud = np.where(chosen, 0.01, 0.0) * np.cos((OMEGA + side * 2 * np.pi * FM) * time)
-        quiet = 0.001 * np.cos((OMEGA - side * 2 * np.pi * FM) * time)
+        chosen = (time < RIPPLE_CHANGE) if state == 0 else (time >= RIPPLE_CHANGE)
+        loud = np.where(chosen, 0.01, 0.0) * np.cos((OMEGA + side * OMEGA_M) * time)
+        quiet = 0.001 * np.cos((OMEGA - side * OMEGA_M) * time)
         return np.cos(OMEGA * time) + loud + quiet
 
     figures = measure("ripple", ripple_record(tmp_path / "ripple.txt", out), *RIPPLE)
     assert figures["sideband_dbc"] == pytest.approx(-40.0, abs=0.1)
     assert figures[f"sideband_{state}_dbc"] == pytest.approx(-40.0, abs=0.1)
     assert figures[f"sideband_{1 - state}_dbc"] == pytest.approx(-60.0, abs=0.1)
+
+
+@pytest.mark.parametrize("window", [50e-9, 150e-9])
+def test_ripple_window_of_part_ripple_period_fails(tmp_path, window):
+    # 122 and 366 whole carrier periods, but half a ripple period over
+    def out(time):
+        return 0.1 * (1 + 0.01 * np.cos(OMEGA_M * time)) * np.cos(OMEGA * time)
+
+    record = ripple_record(tmp_path / "ripple.txt", out, stop=300e-9)
+    options = ["--t0", 0, "--state", 150e-9, "--states", 2, "--window", window]
+    result = check_failure("ripple", record, *options)
+    assert "not a whole number of periods at 1e+07 Hz" in result.stderr
+
+
+def test_ripple_window_of_part_carrier_period_fails(tmp_path):
+    record = ripple_record(tmp_path / "ripple.txt", lambda time: 0.1 * np.cos(OMEGA * time))
+    result = check_failure("ripple", record, *RIPPLE, "--fc", 2.445e9)
+    assert "not a whole number of periods at 2.445e+09 Hz" in result.stderr
+
+
+def test_ripple_short_record_fails(tmp_path):
+    record = ripple_record(tmp_path / "ripple.txt", lambda time: 0.1 * np.cos(OMEGA * time), stop=250e-9)
+    result = check_failure("ripple", record, *RIPPLE)
+    assert "window needs" in result.stderr
+
+
+def test_ripple_missing_column_fails(tmp_path):
+    time = uneven_time(RIPPLE_STOP, FC)
+    record = write_record(tmp_path / "ripple.txt", time, emf=np.cos(OMEGA * time))
+    check_failure("ripple", record, *RIPPLE)
+
+
+# The bench's SEL edges, stop time and the post line's windows together
+def spice_time(text):
+    scale = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
+    return float(text[:-1]) * scale[text[-1]] if text[-1] in scale else float(text)
+
+
+def test_ripple_bench_windows():
+    root = Path(__file__).resolve().parents[1]
+    with open(root / "signoff" / "phase_shifter.toml", "rb") as handle:
+        benches = {bench["name"]: bench for bench in tomllib.load(handle)["bench"]}
+    words = shlex.split(benches["ripple"]["post"])
+    assert words[2] == "ripple"
+    settings = phase_measure.parse_arguments(words[2:])
+    deck = (root / benches["ripple"]["deck"]).read_text()
+
+    assert settings.t0 == pytest.approx(100e-9)
+    assert settings.window == pytest.approx(100e-9)
+    assert settings.window * settings.fc == pytest.approx(244)
+    assert settings.window * settings.fm == pytest.approx(1)
+    stop = spice_time(re.search(r"(?m)^tran\s+\S+\s+(\S+)", deck)[1])
+    assert stop == pytest.approx(settings.t0 + settings.states * settings.state)
+
+    # every SEL edge is at a state change and ends at least 25 ns before the next window
+    edges = []
+    for source in re.findall(r"(?m)^vsel\w*\s+\S+\s+\S+\s+pwl\(([^)]*)\)", deck):
+        pairs = source.split()
+        times, values = [spice_time(word) for word in pairs[0::2]], pairs[1::2]
+        edges += [(times[k - 1], times[k]) for k in range(1, len(times)) if values[k] != values[k - 1]]
+    assert len(re.findall(r"(?m)^vsel", deck)) == 2 and edges
+    changes = [settings.t0 + k * settings.state for k in range(1, settings.states)]
+    for begin, end in edges:
+        assert any(begin == pytest.approx(change) for change in changes)
+        window_start = begin + settings.state - settings.window
+        assert window_start - end >= 25e-9 - 1e-15
 
 
 # ------------------------------------------------------------------
@@ -266,13 +362,25 @@ def damage_nan(lines):
     lines[20] = lines[20].split()[0] + " nan 0.1"
 
 
-@pytest.mark.parametrize("damage", [damage_header, damage_text, damage_fields, damage_time, damage_nan])
+DAMAGES = [damage_header, damage_text, damage_fields, damage_time, damage_nan]
+
+
+@pytest.mark.parametrize("damage", DAMAGES)
 def test_damaged_record_fails(tmp_path, damage):
     record = select_record(tmp_path / "select.txt", [0, -90, -180, -270], [0.1] * 4)
     lines = record.read_text().splitlines()
     damage(lines)
     record.write_text("\n".join(lines) + "\n")
     check_failure("select", record, *SELECT)
+
+
+@pytest.mark.parametrize("damage", DAMAGES)
+def test_damaged_ripple_record_fails(tmp_path, damage):
+    record = ripple_record(tmp_path / "ripple.txt", lambda time: 0.1 * np.cos(OMEGA * time))
+    lines = record.read_text().splitlines()
+    damage(lines)
+    record.write_text("\n".join(lines) + "\n")
+    check_failure("ripple", record, *RIPPLE)
 
 
 def test_missing_file_fails(tmp_path):
@@ -294,3 +402,4 @@ def check_failure(*args):
     assert result.returncode != 0
     assert result.stdout == ""
     assert len(result.stderr.strip().splitlines()) == 1
+    return result
