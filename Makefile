@@ -3,7 +3,7 @@
 # ------------------------------------------------------------------
 CONFIG  = signoff/phase_shifter.toml
 CORNER ?= tt
-BENCHES = ac select wake change ripple standby bias model decoder
+BENCHES = ac select power wake change ripple standby bias model decoder
 PYTHON ?= python3
 
 # ------------------------------------------------------------------

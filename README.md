@@ -34,7 +34,7 @@ Both configurations end in SIGNOFF PASS in the CI run, and all four planted faul
 | Path | Contents |
 |---|---|
 | spice/ | one subcircuit a block: ps_bias, ps_driver, ps_ppf, ps_mux, ps_core, ps_output, ps_decode, and the top level |
-| benches/ | ngspice testbenches (ac, select, wake, change, ripple, standby, bias, core for the drawn core, and p1db and noise outside CI), the bench reference, ports and common instance, phase_measure.py and rf_measure.py, model.py with its decks in benches/model/, logic_bench.py, which runs the two Icarus benches of the decoder in benches/logic/, and decoder_match.py with its deck in benches/decoder/ |
+| benches/ | ngspice testbenches (ac, select, wake, change, ripple, standby, bias, core for the drawn core, power, which no row uses yet, and p1db and noise outside CI), the bench reference, ports and common instance, phase_measure.py and rf_measure.py, model.py with its decks in benches/model/, logic_bench.py, which runs the two Icarus benches of the decoder in benches/logic/, and decoder_match.py with its deck in benches/decoder/ |
 | rtl/ | ps_decode.sv, the decoder's RTL |
 | layout/ | ps_core.py, the core's layout script, and render.py, which draws the picture of the core |
 | flow/ | the decoder through the stock OpenROAD flow: run.sh, its config.mk and SDC, the timing script and figures.py, which prints the slack and violation figures |
@@ -61,7 +61,7 @@ Two commands do all the set-up and the work on a fresh machine:
     make select       # the select bench at tt: four phases, gain and power
     bash .ci/run      # installs what it needs, then runs the tests: make test
 
-`make test` draws the core (`make layout`), runs the Python tests, then `signoff run` on every configuration in signoff/, and prints signoff/pending. It fails on SIGNOFF FAIL or ERROR. One bench at one corner runs with `make BENCH CORNER=ss_hot` (ac, select, wake, change, ripple, standby, bias, model, decoder). `make logic` runs the decoder's RTL benches, which have no corner. `make layout-png` redraws the picture of the core alone.
+`make test` draws the core (`make layout`), runs the Python tests, then `signoff run` on every configuration in signoff/, and prints signoff/pending. It fails on SIGNOFF FAIL or ERROR. One bench at one corner runs with `make BENCH CORNER=ss_hot` (ac, select, power, wake, change, ripple, standby, bias, model, decoder). `make logic` runs the decoder's RTL benches, which have no corner. `make layout-png` redraws the picture of the core alone.
 
 `make crossings` runs the bias, ac (without mismatch samples), select and change benches once at each crossing of crossings/phase_shifter.toml, four at a time (`CROSSING_JOBS=2` for fewer), and writes doc/crossings.md from their printed figures. That configuration lies outside signoff/, so CI does not run it.
 
