@@ -13,8 +13,12 @@ CROSSING_CONFIG  = crossings/phase_shifter.toml
 CROSSING_CORNERS = ss_low_hot ff_low_hot_low_supply ff_high_cold \
                    ss_high_cold_high_supply ff_high_hot_low_supply ss_low_cold
 CROSSING_BENCHES = change select ac bias
+CROSSING_SAMPLED = select
 CROSSING_JOBS   ?= 4
-CROSSING_RUNS    = $(foreach bench,$(CROSSING_BENCHES),\
+CROSSING_SAMPLES ?=
+CROSSING_RUNS    = $(foreach bench,$(CROSSING_SAMPLED),\
+                     $(foreach corner,$(CROSSING_CORNERS),build/crossings/samples/$(bench).$(corner).log)) \
+                   $(foreach bench,$(CROSSING_BENCHES),\
                      $(foreach corner,$(CROSSING_CORNERS),build/crossings/$(bench).$(corner).log))
 
 .PHONY: select test setup signoff flow logic layout layout-png crossings crossing-runs $(BENCHES) \
@@ -88,11 +92,23 @@ crossing-runs: $(CROSSING_RUNS)
 
 # A missed row makes signoff exit 1, so the status is kept for the table
 # script, which fails on anything but a run that printed its figures.
+# These runs leave out the rows with mismatch samples.
 build/crossings/%.log:
 	@mkdir -p $(@D)
 	signoff sim $(CROSSING_CONFIG) $(firstword $(subst ., ,$*)) --corner $(lastword $(subst ., ,$*)) \
-	  $(if $(filter ac.%,$*),--samples 0) -j 1 --out build/crossings/$* > $@.part 2>&1; \
+	  $(if $(filter ac.% select.%,$*),--samples 0) -j 1 --out build/crossings/$* > $@.part 2>&1; \
 	echo $$? > build/crossings/$*.status
+	@mv $@.part $@
+
+# The same bench with the samples of its rows that have any, here the 30
+# of gain_samples in the crossing configuration (CROSSING_SAMPLES=2 for a
+# quick look, which the table then names). The shorter stem makes make
+# take this rule for build/crossings/samples/.
+build/crossings/samples/%.log:
+	@mkdir -p $(@D)
+	signoff sim $(CROSSING_CONFIG) $(firstword $(subst ., ,$*)) --corner $(lastword $(subst ., ,$*)) \
+	  $(if $(CROSSING_SAMPLES),--samples $(CROSSING_SAMPLES)) -j 1 --out build/crossings/samples/$* > $@.part 2>&1; \
+	echo $$? > build/crossings/samples/$*.status
 	@mv $@.part $@
 
 # ------------------------------------------------------------------

@@ -63,7 +63,7 @@ Two commands do all the set-up and the work on a fresh machine:
 
 `make test` draws the core (`make layout`), runs the Python tests, then `signoff run` on every configuration in signoff/, and prints signoff/pending. It fails on SIGNOFF FAIL or ERROR. One bench at one corner runs with `make BENCH CORNER=ss_hot` (ac, select, power, wake, change, ripple, standby, bias, model, decoder). `make logic` runs the decoder's RTL benches, which have no corner. `make layout-png` redraws the picture of the core alone.
 
-`make crossings` runs the bias, ac (without mismatch samples), select and change benches once at each crossing of crossings/phase_shifter.toml, four at a time (`CROSSING_JOBS=2` for fewer), and writes doc/crossings.md from their printed figures. That configuration lies outside signoff/, so CI does not run it.
+`make crossings` runs the bias, ac and select (both without mismatch samples) and change benches once at each crossing of crossings/phase_shifter.toml, and the select bench once more with the 30 mismatch samples of that configuration's row gain_samples, four at a time (`CROSSING_JOBS=2` for fewer, `CROSSING_SAMPLES=2` for a quick look with fewer samples), and writes doc/crossings.md from their printed figures. That configuration lies outside signoff/, so CI does not run it.
 
 `make p1db` and `make noise` run the benches of the typical values in the datasheet (`CORNER=ss_hot` moves them), `make model-band` compares the model with the circuit at every point of the band at the four corners, and `make plots` redraws every picture (`PLOT_JOBS=1` for one simulation at a time). `make flow` runs the decoder through the OpenROAD flow alone.
 
