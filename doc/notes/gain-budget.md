@@ -116,3 +116,78 @@ ff, high passives, 85 C, 1.62 V reads -4.90 dB in Crossing runs of the
 phase shifter), and the project's row gain_supply_ends keeps it at 1.62 and 1.98 V
 at every locked corner. The small-signal budget of the architecture
 (0 dB at tt) is still missed and stays listed.
+
+## Margin for the 3-bit macro
+
+The targets of Architecture of the 2-bit quadrature-select phase shifter
+(revision 4, section 12.2) are select.gain_db of at least -3.5 dB at every
+locked corner and both supply ends, and at least -3.9 dB at every crossing
+at the worst of 30 mismatch samples. Each candidate is judged by its stage
+gain, gm times the magnitude of the stage's real load at 2.44 GHz, which
+the probe deck below reads as the gain from gate to drain. It is an AC
+operating point of the whole macro in state 00 with the extracted core, run
+as a scratch bench of signoff/phase_shifter.toml (`signoff sim ... probe
+--corner C`), and prints the differential voltage at each stage against the
+source EMF.
+
+The starting point is commit 5e3d25f. Its stage gains are given in the
+following table (pair gm of one device at the operating point, mS, and
+stage gains in dB).
+
+| Corner           | Driver gm | Driver stage | Output gm | Output stage | Total, AC |
+|------------------|-----------|--------------|-----------|--------------|-----------|
+| tt               | 20.2      | 9.13         | 16.7      | 9.42         | -1.91     |
+| ss_cold          |           | 9.41         |           | 9.34         | -1.49     |
+| ss_hot           | 18.2      | 8.55         | 14.5      | 8.20         | -3.59     |
+| ff_hot, 1.62 V   | 18.2      | 7.76         | 15.3      | 8.13         | -4.66     |
+| ff_hot, 1.98 V   | 19.1      | 8.53         | 16.2      | 8.93         | -3.11     |
+
+Both pairs lose gain at ff_hot with 1.62 V because their output
+conductance rises as VDS falls (driver gds 1.44 mS against 1.12 mS at
+1.98 V, with L 0.15 um), so the drains' resistance, not only gm, sets the
+hot figures.
+
+The candidates tried are listed in the following table, each as the AC
+total at tt, ss_hot and ff_hot with 1.62 V.
+
+| Change                                                                 | tt, dB | ss_hot, dB | ff_hot 1.62 V, dB | Kept |
+|------------------------------------------------------------------------|--------|------------|-------------------|------|
+| none (5e3d25f)                                                         | -1.91  | -3.59      | -4.66             |      |
+| output pair neutralized by cross-coupled NMOS capacitors, 12 um        | -1.93  | -3.69      | -4.67             | no   |
+| the same, 36 um                                                        | -2.07  | -4.06      | -4.78             | no   |
+| output pair and its VB3 replica as nfet_01v8_lvt                       | -1.13  | -3.18      | -3.76             | yes  |
+| the same with an lvt cascode, gate at VB3 + 0.35 V, RL3 400 ohm         | -0.74  | -2.79      | -3.58             | no   |
+| both pairs and their replicas (xdvb1, xdvb3, xrtail) as nfet_01v8_lvt  | -0.33  | -2.63      | -2.94             | yes  |
+| the same, RL3 490 ohm instead of 560 ohm                               | -0.44  | -2.26      | -3.07             | yes  |
+| the same, RL1 450 or 400 ohm instead of 500 ohm                        | -0.55, -0.69 | -2.26, -2.32 | -3.18, -3.34 | no |
+
+The neutralizing devices (source and drain on the opposite drain, gate on
+the pair's gate) take 0.2 to 0.5 dB of load off MP, but their junctions
+and overlap add more than that to the output drains. The cascode was tried
+with its gate on a bench source to find its best case. It needs RL3 near
+400 ohm to stay in saturation at ss_hot with 1.62 V, where it still sat
+only 54 mV above VDSAT, and it gives no more than the lvt pair on 490 ohm,
+so the headroom goes to the gate-drain margin instead. The low-threshold
+pairs have 13 to 16 % more gm at the same current, and their gates sit
+about 0.1 V lower, which the VB branches' PMOS devices gain as headroom.
+RL3 at 490 ohm leaves the output pair 0.21 V of gate-drain margin to
+threshold at ss_hot with 1.62 V (0.12 V at 560 ohm). The pair sat near
+triode there, so the lower load gains 0.37 dB at ss_hot.
+
+The stage gains with both pairs lvt and RL3 at 490 ohm (commit 56c86ad)
+are given in the following table.
+
+| Corner           | Driver gm | Driver stage | Output gm | Output stage | Total, AC |
+|------------------|-----------|--------------|-----------|--------------|-----------|
+| tt               | 22.9      | 9.93         | 18.8      | 10.07        | -0.44     |
+| ss_cold          | 23.5      | 10.36        | 18.9      | 10.30        | +0.36     |
+| ss_hot           | 19.7      | 9.09         | 16.0      | 8.99         | -2.26     |
+| ff_hot, 1.62 V   | 20.5      | 8.58         | 17.2      | 8.84         | -3.07     |
+| ff_hot, 1.98 V   | 20.9      | 8.84         | 17.6      | 9.13         | -2.44     |
+
+`signoff sim signoff/phase_shifter.toml select` on commit 56c86ad reads
+select.gain_db of -0.80 dB at tt, -2.62 dB at ss_hot, -2.72 dB at ff_hot
+and -3.34 dB at ff_hot with 1.62 V, against -2.23, -3.93, -3.39 and
+-4.89 dB before. With 30 mismatch samples at ff_hot and 1.62 V the worst
+sample reads -3.86 dB (sample 18, sigma 0.24 dB), because both tails copy
+one small reference unit.
