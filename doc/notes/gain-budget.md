@@ -161,6 +161,12 @@ total at tt, ss_hot and ff_hot with 1.62 V.
 | the same, RL3 490 ohm instead of 560 ohm                               | -0.44  | -2.26      | -3.07             | yes  |
 | the same, RL1 450 or 400 ohm instead of 500 ohm                        | -0.55, -0.69 | -2.26, -2.32 | -3.18, -3.34 | no |
 
+A driver tail that rises with temperature was also built, on a copy of
+5e3d25f, and is not kept (note Driver tail that rises with temperature,
+not kept). It gave +0.60 dB at ff_hot with 1.62 V and +0.05 dB at ss_hot
+with 1.62 V in the select bench, where the driver's headroom takes what
+its gm gains.
+
 The neutralizing devices (source and drain on the opposite drain, gate on
 the pair's gate) take 0.2 to 0.5 dB of load off MP, but their junctions
 and overlap add more than that to the output drains. The cascode was tried
