@@ -6,10 +6,7 @@
 * of VDD that each bench defines and that is not counted.
 vss    vss  0  0
 iref   bref  0  20u
-* The mirror is large so that its own mismatch (2.8 % sigma at L 1 um,
-* W 4 um) stays out of the macro's samples. The bench models a 20 uA
-* reference, whose error is not the macro's.
-xpref  bref   bref  vddref  vddref  sky130_fd_pr__pfet_01v8  l=8 w=32 nf=4
-+ ad={2*8*0.29} as={3*8*0.29} pd={2*2*(8+0.29)} ps={2*3*(8+0.29)}
-xpout  ibias  bref  vdd     vdd     sky130_fd_pr__pfet_01v8  l=8 w=32 nf=4
-+ ad={2*8*0.29} as={3*8*0.29} pd={2*2*(8+0.29)} ps={2*3*(8+0.29)}
+xpref  bref   bref  vddref  vddref  sky130_fd_pr__pfet_01v8  l=1 w=4 nf=1
++ ad={4*0.29} as={4*0.29} pd={2*(4+0.29)} ps={2*(4+0.29)}
+xpout  ibias  bref  vdd  vdd  sky130_fd_pr__pfet_01v8  l=1 w=4 nf=1
++ ad={4*0.29} as={4*0.29} pd={2*(4+0.29)} ps={2*(4+0.29)}
