@@ -14,18 +14,18 @@ vdd    vdd     0  sin({vdd} 10m 10meg 0 0 0)
 vddref vddref  0  sin({vdd} 10m 10meg 0 0 0)
 ven    e       0  {vdd}
 
-* 100 ns of settling, then each state for 130 ns: 30 ns to settle after
+* 100 ns of settling, then each state for 150 ns: 50 ns to settle after
 * each SEL edge, then a 100 ns window, one ripple period and 244 carrier
 * periods, that phase_measure.py reads at the end of the state
-vsel0  s0  0  pwl(0 0  230n 0  230.1n {vdd}  360n {vdd}  360.1n 0  490n 0  490.1n {vdd})
-vsel1  s1  0  pwl(0 0  360n 0  360.1n {vdd})
+vsel0  s0  0  pwl(0 0  250n 0  250.1n {vdd}  400n {vdd}  400.1n 0  550n 0  550.1n {vdd})
+vsel1  s1  0  pwl(0 0  400n 0  400.1n {vdd})
 
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(outp) v(outn)
-tran 5p 620n 0 10p
+tran 5p 700n 0 10p
 
 let out = v(outp) - v(outn)
 wrdata ripple.txt out

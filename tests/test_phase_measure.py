@@ -324,7 +324,7 @@ def test_ripple_bench_windows():
     stop = spice_time(re.search(r"(?m)^tran\s+\S+\s+(\S+)", deck)[1])
     assert stop == pytest.approx(settings.t0 + settings.states * settings.state)
 
-    # every SEL edge is at a state change and ends at least 25 ns before the next window
+    # every SEL edge is at a state change and ends at least 45 ns before the next window
     edges = []
     for source in re.findall(r"(?m)^vsel\w*\s+\S+\s+\S+\s+pwl\(([^)]*)\)", deck):
         pairs = source.split()
@@ -335,7 +335,7 @@ def test_ripple_bench_windows():
     for begin, end in edges:
         assert any(begin == pytest.approx(change) for change in changes)
         window_start = begin + settings.state - settings.window
-        assert window_start - end >= 25e-9 - 1e-15
+        assert window_start - end >= 45e-9 - 1e-15
 
 
 # ------------------------------------------------------------------
