@@ -29,8 +29,8 @@ xrl1n  vdd  dn  vss  sky130_fd_pr__res_high_po  w=4 l=4.97
 
 * 3 mA, 30 units of the tail diode; the filter loads this pair hardest,
 * so its current buys more gain than the output pair's
-xtail  tail  vtail  vss  vss  sky130_fd_pr__nfet_01v8  l=0.25 w=300 nf=60
-+ ad={30*5*0.29} as={31*5*0.29} pd={2*30*(5+0.29)} ps={2*31*(5+0.29)}
+xtail  tail  vtail  vss  vss  sky130_fd_pr__nfet_01v8  l=1 w=1200 nf=240
++ ad={120*5*0.29} as={121*5*0.29} pd={2*120*(5+0.29)} ps={2*121*(5+0.29)}
 
 * ------------------------------------------------------------------
 * Output coupling to the filter
