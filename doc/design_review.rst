@@ -664,3 +664,176 @@ low pulses of 30 and 5 ns, and the absence of any bias loop beyond the
 local cascode of the tail reference. The signal path, the layout and the
 wake-up phase were not part of this review. The knee fix was made after it
 and was not reviewed in turn.
+
+7 Review of revision 4 and of the whole 2-bit build
+===================================================
+
+Revision 4 of the architecture (section 12) was reviewed before the margin
+work, and the whole 2-bit build at commit 5e3d25f was reviewed with
+mismatch samples. The findings that bear on the 2-bit macro are listed in
+the following table. Figures come from ``signoff sim
+signoff/phase_shifter.toml`` on the named commit, or from the CI run named
+in the README, with the extracted core.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 27 8 28 17 15
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix or reason
+     - Test or run
+     - Figure here
+   * - V1
+     - A tail that holds gm times the load resistor cuts gm where gain is
+       short, at high resistors.
+     - serious
+     - No resistor tracking. A driver tail that rises with temperature
+       alone was built and not kept (note Driver tail that rises with
+       temperature, not kept), because the driver's headroom at ss_hot
+       took what it gained (+0.05 dB). The gain came from low-threshold
+       pairs instead (gain note).
+     - select gain at ss_cold, ss_hot and ff_hot before and after, gain
+       note
+     - select gain_db -2.68 dB at ss_hot and -3.31 dB at ff_hot with
+       1.62 V on commit 595af71, against -3.93 and -4.89 dB
+   * - V2
+     - The 3-bit stack of tail, unit pair and quad has no headroom, and a
+       cascode and a tracked tail must never share a 2-bit stage.
+     - serious
+     - The 2-bit output pair takes neither a cascode nor a tracked tail.
+       The 3-bit stack is the next issue's.
+     - bias bench, VDS less VDSAT of pairs, tails and bias devices at
+       every corner
+     - output pair 0.237 V and driver 0.270 V of gate-drain margin to
+       threshold at ss_hot with 1.62 V
+   * - K1
+     - Sidebands at ss_hot miss -40 dBc on a mismatch draw (-38.64 dBc),
+       with 81 mV of gate-drain margin on the output pair and the VB
+       cascodes out of saturation.
+     - serious
+     - Output load 490 ohm, low-threshold pairs, VB branches at 30 uA with
+       every PMOS in saturation at 1.62 V.
+     - ripple_mismatch, 10 samples at ss_hot
+     - see the README's results table; nominal -47.9 dBc at ss_hot
+   * - K2
+     - Power at tt exceeds 12 mW on 11 of 30 samples, because both tails
+       copy one 5 um2 unit.
+     - serious
+     - Tail chain at four times the area, bias overhead 0.19 mA.
+     - power_mismatch, 30 samples at tt, power bench
+     - 11.72 mW worst of 30 (sample 17), 11.19 mW nominal
+   * - K3
+     - Gain at ff, high passives, 85 C, 1.62 V reads -4.78 to -5.16 dB over
+       30 samples.
+     - margin
+     - Low-threshold pairs, and the gain targets judged with samples.
+     - gain_mismatch at ff_hot with 1.62 V, 30 samples; the sampled
+       crossing column of make crossings
+     - see the README's results table; the crossings were not run again
+       (section 8, W11)
+
+8 Review of the margin changes
+==============================
+
+The changes of the margin work (low-threshold pairs, output load, bias at
+0.2 mA, the rising driver tail, the bench reference and the new rows) were
+written up as a plan and given with the specification and revision 4 to a
+reviewer with no part in the design. The reviewer ran small decks of the
+kit's devices and no simulation of the macro. The findings are listed in
+the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix or reason
+     - Test or run, and status
+   * - W1
+     - With the rising driver tail, the driver's gate-drain margin at
+       85 C, 1.62 V and high resistors falls to 0.10 to 0.16 V against a
+       swing of 0.15 to 0.18 V.
+     - serious
+     - The rising tail is not in the design.
+     - bias bench, driver 0.270 V at ss_hot with 1.62 V; closed
+   * - W2
+     - Tails at L 1 um have 6.5 pF of gate, which the 50 uA unit alone
+       charges in about 100 ns.
+     - serious
+     - Enable kick: boost copies of the tail, knee and VB branches during
+       a short pulse at EN rising.
+     - wake bench, 22.6 ns at ss_cold and 21.4 ns at ss_hot; vtail within
+       2 % in 55 ns at ss_cold; closed
+   * - W3
+     - VB1 and VB3 at 30 uA slew Cin in 133 ns or more.
+     - serious
+     - The same kick.
+     - wake bench, VB1 within 2 % in 7.6 ns and VB3 in 33.7 ns at ss_cold;
+       closed
+   * - W4
+     - The 3-bit filter DC on a 30 uA VB3 takes over 200 ns to charge Cc2.
+     - serious
+     - Open for the 3-bit macro, whose bias is its own issue.
+     - 3-bit wake bench; open
+   * - W5
+     - An lvt VB3 replica sits 0.11 V low for regular 3-bit units, and L 1
+       um tails need 67 mV more VDS.
+     - moderate
+     - Open for the 3-bit macro.
+     - 3-bit bias bench; open
+   * - W6
+     - The rising tail's windows cannot all be met over the corners.
+     - moderate
+     - The rising tail is not in the design.
+     - none; closed
+   * - W7
+     - The rising tail's mismatch reaches the driver tail almost one to
+       one.
+     - moderate
+     - The rising tail is not in the design (its measured share was
+       1.25 %).
+     - none; closed
+   * - W8
+     - The bench reference at L 8 um overshoots by up to 45 % at EN and
+       flatters the wake bench.
+     - moderate
+     - The bench reference is back at L 1 um, W 4 um (note Bench
+       reference in the power samples).
+     - scratch bench of the IBIAS current at EN, +0.05 % at 40 ns at tt;
+       closed
+   * - W9
+     - The same three mismatch rows on the 3-bit macro would take 91 to
+       166 CPU-minutes.
+     - moderate
+     - The 2-bit configuration's time is in the README. The 3-bit sample
+       counts are the next issue's.
+     - CI run's CPU time; open for the 3-bit macro
+   * - W10
+     - Ripple windows 30 ns after each edge read a residual of the state
+       change as -57.6 dBc.
+     - minor
+     - Windows now start 50 ns after each edge (700 ns bench).
+     - tests/test_phase_measure.py checks 45 ns or more; ripple bench at
+       ss_hot -48.0 dBc before the bias change; closed
+   * - W11
+     - gain_mismatch sits at ff_hot with low passives, while the worst
+       crossing has high passives.
+     - minor
+     - make crossings holds the sampled gain at every crossing to
+       -3.9 dB. It was not run on the final design.
+     - make crossings; open
+   * - W12
+     - gain_supply_ends changes its limit from -5 to -3.5 dB.
+     - note
+     - Not taken. The row is the project's own and is tightened, never
+       eased. The specification's locked limits are untouched.
+     - none
+   * - W13
+     - The named bias branches leave little for the PMOS diodes.
+     - note
+     - The bias bench prints bias_overhead_ma, 0.191 mA at tt.
+     - bias bench; closed

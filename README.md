@@ -4,30 +4,32 @@ guidebeam is a phase shifter macro for 2.3 to 2.6 GHz in SKY130, built from 1.8 
 
 ## 1 Results
 
-The following table gives every row of the specification, and the project's own rows, with its worst figure from `signoff run signoff/phase_shifter.toml` in `.ci/run` on a clean clone of commit 82499d2 (the CI run). The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, 0 C), ss_hot (1.62 V, 85 C) and ff_hot (1.98 V, 85 C). The analog view is the drawn core (ps_core) as extracted, inside the other blocks as schematics with estimated wire loads and junction areas. The step error takes 30 fixed-seed mismatch samples at each corner. The guidebeam datasheet (doc/datasheet.md) gives the least and greatest figure of each row, the figures at each corner, the pins and states, the model, the layout and the typical curves.
+The following table gives every row of the specification, and the project's own rows, with its worst figure from `signoff run signoff/phase_shifter.toml` in `.ci/run` on a clean clone of commit 595af71 (the CI run). The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, 0 C), ss_hot (1.62 V, 85 C) and ff_hot (1.98 V, 85 C). The analog view is the drawn core (ps_core) as extracted, inside the other blocks as schematics with estimated wire loads and junction areas. Both pairs are low-threshold NMOS (nfet_01v8_lvt). The guidebeam datasheet (doc/datasheet.md) was not redrawn from this run and still gives the figures of commit 82499d2.
 
 | Row | Limit | Worst | Corner | Bench | View |
 |---|---|---|---|---|---|
-| Phase step error, 2.3 to 2.6 GHz, with mismatch | at most 5 deg | 0.60 deg | ff_hot, sample 1 | ac | extracted core |
-| Gain spread across states, 2.3 to 2.6 GHz | at most 1 dB | 0.050 dB | ff_hot | ac | extracted core |
-| Gain at 2.44 GHz, 200 mVpp, worst state | at least -6 dB | -3.93 dB | ss_hot | select | extracted core |
-| Wake-up to within 5 deg of final phase | at most 200 ns | 83 ns | ss_hot | wake | extracted core |
-| Sidebands from 20 mVpp ripple at 10 MHz | at most -40 dBc | -45.1 dBc | ss_hot | ripple | extracted core |
-| Powered-down supply current | at most 2 uA | 0.028 uA | ff_hot | standby | extracted core |
-| Power | at most 12 mW | 11.81 mW | tt | select | extracted core |
-| Whole circuit, four states, typical | at most 5 deg | 0.25 deg | tt | select | extracted core |
-| Whole circuit, four states, every corner | at most 5 deg | 0.43 deg | ff_hot | select | extracted core |
-| Model against extracted transistors, every state at 2.44 GHz | at most 2 deg | 0.22 deg | ff_hot | model | model and extracted core |
+| Phase step error, 2.3 to 2.6 GHz, with mismatch | at most 5 deg | 0.78 deg | ff_hot, sample 27 | ac | extracted core |
+| Gain spread across states, 2.3 to 2.6 GHz | at most 1 dB | 0.044 dB | ff_hot | ac | extracted core |
+| Gain at 2.44 GHz, 200 mVpp, worst state | at least -6 dB | -2.72 dB | ff_hot | select | extracted core |
+| Wake-up to within 5 deg of final phase | at most 200 ns | 22.6 ns | ss_cold | wake | extracted core |
+| Sidebands from 20 mVpp ripple at 10 MHz | at most -40 dBc | -47.9 dBc | ss_hot | ripple | extracted core |
+| Powered-down supply current | at most 2 uA | 0.24 uA | ff_hot | standby | extracted core |
+| Power | at most 12 mW | 11.19 mW | tt | select | extracted core |
+| Whole circuit, four states, typical | at most 5 deg | 0.32 deg | tt | select | extracted core |
+| Whole circuit, four states, every corner | at most 5 deg | 0.46 deg | ff_hot | select | extracted core |
+| Model against extracted transistors, every state at 2.44 GHz | at most 2 deg | 0.19 deg | ff_hot | model | model and extracted core |
 | Decoder RTL bench and reset test, failures | 0 | 0 | no corner | logic | RTL |
 | Decoder flow, worst setup and hold slack | at least 0 ns | 2.10 ns | ss Liberty at -40 C | flow | routed decoder |
 | Decoder flow, routing and DRC violations | 0 | 0 | no corner | flow | routed decoder |
-| Gain at 1.62 and 1.98 V, every corner (project's row) | at least -5 dB | -4.89 dB | ff_hot at 1.62 V | select | extracted core |
-| Phase error 20 ns after a change of state that follows a wake-up (project's row) | at most 1 deg | 0.16 deg | ss_hot | change | extracted core |
-| Model's own step error over the band (project's row) | at most 0.5 deg | 0.25 deg | ff_hot | model | model |
+| Gain at 1.62 and 1.98 V, every corner (project's row) | at least -3.5 dB | -3.31 dB | ff_hot at 1.62 V | select | extracted core |
+| Gain, worst of 30 mismatch samples (project's row) | at least -3.9 dB | -3.61 dB | ff_hot at 1.62 V, sample 24 | select | extracted core |
+| Power, worst of 30 mismatch samples (project's row) | at most 12 mW | 11.72 mW | tt, sample 17 | power | extracted core |
+| Sidebands, worst of 10 mismatch samples (project's row) | at most -40 dBc | -44.2 dBc | ss_hot, sample 2 | ripple | extracted core |
+| Phase error 20 ns after a change of state that follows a wake-up (project's row) | at most 1 deg | 0.075 deg | ss_hot | change | extracted core |
+| Model's own step error over the band (project's row) | at most 0.5 deg | 0.23 deg | ff_hot | model | model |
 | Transistor decoder against the RTL, every input code, mismatches (project's row) | 0 | 0 | every corner | decoder | decoder schematic |
-| Core step error, no mismatch (project's row, signoff/ps_core.toml) | at most 1.5 deg | 0.18 deg | ff_hot | core | extracted core |
 
-Both configurations end in SIGNOFF PASS in the CI run, and all four planted faults are caught. Only a last line of SIGNOFF PASS is signed off. signoff/pending still lists the architecture's small-signal gain and ripple budgets, which the design misses without missing a row of the specification, and one open finding of the design review (the guidebeam datasheet, section 10).
+Both configurations end in SIGNOFF PASS in the CI run. Only a last line of SIGNOFF PASS is signed off. signoff/pending still lists the architecture's small-signal gain and ripple budgets, which the design misses without missing a row, the crossing runs that were not made on this design, and one open finding of the design review.
 
 ## 2 Files
 
@@ -67,7 +69,7 @@ Two commands do all the set-up and the work on a fresh machine:
 
 `make p1db` and `make noise` run the benches of the typical values in the datasheet (`CORNER=ss_hot` moves them), `make model-band` compares the model with the circuit at every point of the band at the four corners, and `make plots` redraws every picture (`PLOT_JOBS=1` for one simulation at a time). `make flow` runs the decoder through the OpenROAD flow alone.
 
-The whole of `.ci/run` took 443 s on 8 cores in a clean clone of commit 82499d2, of which the spec check of phase_shifter took 305 s and its three planted faults 99 s, and the checks of signoff/ps_core.toml 11 s together. One bench at tt through `signoff sim` took the following times on the same machine. They were taken on the first build, and the later benches on the commits that added them.
+The whole of `.ci/run` took 821 s on 8 cores in a clean clone of commit 595af71, with 83.1 CPU-minutes of user and 1.6 of system time (`time bash .ci/run`), under the 120 CPU-minutes that a 2-core machine can finish inside CI's limit. Other work ran on the machine at the same time. One bench at tt through `signoff sim` took the following times on the same machine. They were taken on the first build, and the later benches on the commits that added them.
 
 | Bench | Analysis | Time at tt, s |
 |---|---|---|
@@ -75,7 +77,11 @@ The whole of `.ci/run` took 443 s on 8 cores in a clean clone of commit 82499d2,
 | select | 240 ns transient | 17 |
 | wake | 400 ns transient | 27 |
 | change | 650 ns transient | 43 |
-| ripple | 1.1 us transient | 79 |
+| ripple | 620 ns transient, measured before the windows moved to 50 ns after each edge (700 ns now) | 77 at ss_hot |
+| power | 6.15 ns transient | 4 |
+| select, 30 samples at ff_hot and 1.62 V (gain_mismatch) | 30 transients of 240 ns on 2 cores | 1024 CPU-s |
+| power, 30 samples at tt (power_mismatch) | 30 transients of 6.15 ns on 2 cores | 42 CPU-s |
+| ripple, 10 samples at ss_hot (ripple_mismatch) | 10 transients of 620 ns on 3 cores, measured before the 700 ns bench | 879 CPU-s |
 | standby | 1 us transient | 22 |
 | bias | operating point | 1 |
 | model | three block fits, the model and the whole circuit in AC | 7 |
