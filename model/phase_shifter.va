@@ -21,18 +21,20 @@ module phase_shifter(inp, inn, outp, outn, sel1, sel0, en, vdd, vss);
     // Parameters, one side of the differential circuit
     // ------------------------------------------------------------------
     // The model bench fits every value to block simulations at its
-    // corner. The defaults are its fit at tt.
+    // corner. The defaults are its fit at tt, to three figures, from the
+    // run that the datasheet names in its section 5.1; at any other
+    // corner use the bench's fit there.
     // input coupling
     parameter real c_pin  = 22.0e-15;     // input pin to ground
     parameter real c_in   = 2.00e-12;     // Cin
     parameter real r_b1   = 2.47e3;       // RB1
-    parameter real c_g1   = 115e-15;      // gate to ground
+    parameter real c_g1   = 113e-15;      // gate to ground
     // driver pair into its load
-    parameter real c_gd1  = 29.3e-15;     // gate to drain
-    parameter real gm1    = 19.9e-3;
-    parameter real c_gm1  = -25.9e-15;    // capacitive part of gm
-    parameter real r_d1   = 324.0;        // RL1 with the pair's output
-    parameter real c_d1   = 79.7e-15;     // drain to ground
+    parameter real c_gd1  = 27.6e-15;     // gate to drain
+    parameter real gm1    = 22.6e-3;
+    parameter real c_gm1  = -28.2e-15;    // capacitive part of gm
+    parameter real r_d1   = 288.0;        // RL1 with the pair's output
+    parameter real c_d1   = 74.5e-15;     // drain to ground
     parameter real c_c2   = 3.00e-12;     // Cc2
     parameter real r_b2   = 4.99e3;       // RB2
     parameter real c_f    = 29.1e-15;     // filter input to ground
@@ -57,13 +59,13 @@ module phase_shifter(inp, inn, outp, outn, sel1, sel0, en, vdd, vss);
     parameter real g_leak = 1e-12;
     // output pair into the load
     parameter real c_c3   = 2.00e-12;     // Cc3
-    parameter real r_b3   = 4.95e3;       // RB3
-    parameter real c_g3   = 91.6e-15;     // gate to ground
-    parameter real c_gd3  = 17.6e-15;     // gate to drain
-    parameter real gm3    = 16.4e-3;
-    parameter real c_gm3  = -16.8e-15;    // capacitive part of gm
-    parameter real r_d3   = 359.0;        // RL3 with the pair's output
-    parameter real c_d3   = 42.1e-15;     // drain to ground
+    parameter real r_b3   = 4.96e3;       // RB3
+    parameter real c_g3   = 89.7e-15;     // gate to ground
+    parameter real c_gd3  = 16.6e-15;     // gate to drain
+    parameter real gm3    = 18.4e-3;
+    parameter real c_gm3  = -17.9e-15;    // capacitive part of gm
+    parameter real r_d3   = 311.0;        // RL3 with the pair's output
+    parameter real c_d3   = 38.3e-15;     // drain to ground
     parameter real c_c4   = 3.00e-12;     // Cc4
     parameter real c_out  = 29.0e-15;     // output pin to ground
     // replica loads
