@@ -766,8 +766,12 @@ the following table.
      - serious
      - Enable kick: boost copies of the tail, knee and VB branches during
        a short pulse at EN rising.
-     - wake bench, 22.6 ns at ss_cold and 21.4 ns at ss_hot; vtail within
-       2 % in 55 ns at ss_cold; closed
+     - wake bench in the CI run on 33a877a, EN rising after a long
+       power-down: 22.6 ns at ss_cold and 21.4 ns at ss_hot, vtail
+       within 2 % in 55 ns at ss_cold; closed for that case. After a
+       shorter power-down the kick's delay is still charged, the kick
+       does not fire and the bias recharges through its mirrors alone;
+       the wake bench does not measure that case
    * - W3
      - VB1 and VB3 at 30 uA slew Cin in 133 ns or more.
      - serious

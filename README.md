@@ -4,14 +4,14 @@ guidebeam is a phase shifter macro for 2.3 to 2.6 GHz in SKY130, built from 1.8 
 
 ## 1 Results
 
-The following table gives every row of the specification, and the project's own rows, with its worst figure from `signoff run signoff/phase_shifter.toml` in `.ci/run` on a clean clone of commit 595af71 (the CI run). The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, 0 C), ss_hot (1.62 V, 85 C) and ff_hot (1.98 V, 85 C). The analog view is the drawn core (ps_core) as extracted, inside the other blocks as schematics with estimated wire loads and junction areas. Both pairs are low-threshold NMOS (nfet_01v8_lvt). The guidebeam datasheet (doc/datasheet.md) was not redrawn from this run and still gives the figures of commit 82499d2.
+The following table gives every row of the specification, and the project's own rows, with its worst figure from `signoff run signoff/phase_shifter.toml` in `.ci/run` on a clean clone of commit 595af71 (the CI run). The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, 0 C), ss_hot (1.62 V, 85 C) and ff_hot (1.98 V, 85 C). The analog view is the drawn core (ps_core) as extracted, inside the other blocks as schematics with estimated wire loads and junction areas. Both pairs are low-threshold NMOS (nfet_01v8_lvt).
 
 | Row | Limit | Worst | Corner | Bench | View |
 |---|---|---|---|---|---|
 | Phase step error, 2.3 to 2.6 GHz, with mismatch | at most 5 deg | 0.78 deg | ff_hot, sample 27 | ac | extracted core |
 | Gain spread across states, 2.3 to 2.6 GHz | at most 1 dB | 0.044 dB | ff_hot | ac | extracted core |
 | Gain at 2.44 GHz, 200 mVpp, worst state | at least -6 dB | -2.72 dB | ff_hot | select | extracted core |
-| Wake-up to within 5 deg of final phase | at most 200 ns | 22.6 ns | ss_cold | wake | extracted core |
+| Wake-up to within 5 deg of final phase, EN rising after a long power-down | at most 200 ns | 22.6 ns | ss_cold | wake | extracted core |
 | Sidebands from 20 mVpp ripple at 10 MHz | at most -40 dBc | -47.9 dBc | ss_hot | ripple | extracted core |
 | Powered-down supply current | at most 2 uA | 0.24 uA | ff_hot | standby | extracted core |
 | Power | at most 12 mW | 11.19 mW | tt | select | extracted core |

@@ -26,7 +26,7 @@ The top subcircuit is `phase_shifter INP INN OUTP OUTN SEL1 SEL0 EN IBIAS VDD VS
 | INP, INN | input | RF input, AC-coupled on chip, from 50 ohm per side at 0 V common mode |
 | OUTP, OUTN | output | RF output, AC-coupled on chip, into 1 kohm and 200 fF per side |
 | SEL1, SEL0 | input | state code, CMOS levels |
-| EN | input | high for operation. Low turns off every tail and mirror and grounds VB1, VB3, the tail gates and every switch gate. The NMOS cascode gate and the PMOS mirror gate then rest at VDD and draw nothing |
+| EN | input | high for operation. Low turns off every tail and mirror and grounds VB1, VB3, the tail gates and every switch gate. The NMOS cascode gate and the PMOS mirror gate then rest at VDD and draw nothing. The enable kick fires only when EN has been low long enough for its delay to discharge; after a shorter power-down the bias recharges through its mirrors alone and wake-up is slower, a case that the wake bench does not measure |
 | IBIAS | input | sinks 20 uA from a reference at VDD; with EN low the path to VSS opens and the pin floats up |
 | VDD, VSS | supply | 1.62 to 1.98 V, 0 to 85 C |
 
@@ -47,7 +47,7 @@ The decoder drives d0 to d3 high for states 00 to 11, ri with SEL0 high and rq w
 
 ### 5.1 Conditions
 
-Every figure in this section comes from one run, `signoff run signoff/phase_shifter.toml` in `.ci/run` on a clean clone of commit 82499d2 (the CI run). The conditions are those of the testbenches: a 200 mVpp differential EMF at 2.44 GHz from 50 ohm per side, 1 kohm and 200 fF per output pin, a 20 uA reference fed from VDD through a PMOS current source, and SEL and EN driven through 1 kohm with 100 ps edges. The corners are listed in the following table.
+The figures of sections 5.2 and 5.3, and every later figure that names the CI run, come from one run, `signoff run signoff/phase_shifter.toml` and `signoff run signoff/ps_core.toml` in `.ci/run` on a clean clone of commit 33a877a (the CI run). The conditions are those of the testbenches: a 200 mVpp differential EMF at 2.44 GHz from 50 ohm per side, 1 kohm and 200 fF per output pin, a 20 uA reference fed from VDD through a PMOS current source, and SEL and EN driven through 1 kohm with 100 ps edges. The corners are listed in the following table.
 
 | Corner | Process | Resistors and capacitors | VDD, V | Temperature, C |
 |---|---|---|---|---|
@@ -64,55 +64,58 @@ Each row of the specification is given in the following table with its limit and
 
 | Parameter | Limit | Least | Greatest | Worst at | View |
 |---|---|---|---|---|---|
-| Phase step error, adjacent states, 2.3 to 2.6 GHz, with mismatch | at most 5 deg | 0.036 deg | 0.60 deg | ff_hot, sample 1 | extracted |
-| Gain spread across the four states, 2.3 to 2.6 GHz | at most 1 dB | 0.012 dB | 0.050 dB | ff_hot | extracted |
-| Gain from source EMF to load at 2.44 GHz, 200 mVpp, worst state | at least -6 dB | -3.93 dB | -1.87 dB | ss_hot | extracted |
-| Wake-up from EN to within 5 deg of final phase | at most 200 ns | 46 ns | 83 ns | ss_hot | extracted |
-| Sidebands at carrier +-10 MHz, 20 mVpp ripple at 10 MHz on VDD | at most -40 dBc | -54.1 dBc | -45.1 dBc | ss_hot | extracted |
-| Powered-down supply current, reference included | at most 2 uA | 0.0001 uA | 0.028 uA | ff_hot | extracted |
-| Power at tt, reference included | at most 12 mW | 11.81 mW | 11.81 mW | tt | extracted |
-| Whole circuit stepping through the four states, step error, tt | at most 5 deg | 0.25 deg | 0.25 deg | tt | extracted |
-| Whole circuit stepping through the four states, step error, every corner | at most 5 deg | 0.057 deg | 0.43 deg | ff_hot | extracted |
-| Model against the transistors, phase of every state at 2.44 GHz | at most 2 deg | 0.19 deg | 0.22 deg | ff_hot | model against extracted |
+| Phase step error, adjacent states, 2.3 to 2.6 GHz, with mismatch | at most 5 deg | 0.049 deg | 0.78 deg | ff_hot, sample 27 | extracted |
+| Gain spread across the four states, 2.3 to 2.6 GHz | at most 1 dB | 0.012 dB | 0.044 dB | ff_hot | extracted |
+| Gain from source EMF to load at 2.44 GHz, 200 mVpp, worst state | at least -6 dB | -2.72 dB | -0.14 dB | ff_hot | extracted |
+| Wake-up from EN to within 5 deg of final phase, EN rising after a long power-down | at most 200 ns | 11.1 ns | 22.6 ns | ss_cold | extracted |
+| Sidebands at carrier +-10 MHz, 20 mVpp ripple at 10 MHz on VDD | at most -40 dBc | -56.5 dBc | -47.9 dBc | ss_hot | extracted |
+| Powered-down supply current, reference included | at most 2 uA | 0.0002 uA | 0.24 uA | ff_hot | extracted |
+| Power at tt, reference included | at most 12 mW | 11.19 mW | 11.19 mW | tt | extracted |
+| Whole circuit stepping through the four states, step error, tt | at most 5 deg | 0.32 deg | 0.32 deg | tt | extracted |
+| Whole circuit stepping through the four states, step error, every corner | at most 5 deg | 0.094 deg | 0.46 deg | ff_hot | extracted |
+| Model against the transistors, phase of every state at 2.44 GHz | at most 2 deg | 0.18 deg | 0.19 deg | ff_hot | model against extracted |
 | Decoder RTL bench and reset test, failures | 0 | 0 | 0 | no corner | RTL |
 | Decoder after the stock flow, worst setup and hold slack | at least 0 ns | 2.10 ns | 2.10 ns | ss Liberty at -40 C | routed decoder |
 | Decoder after the stock flow, routing and DRC violations | 0 | 0 | 0 | no corner | routed decoder |
 
-The project adds the rows in the following table, from the same run.
+The project adds the rows in the following table, from the same run. A row with mismatch samples gives its range over the samples.
 
 | Parameter | Limit | Least | Greatest | Worst at | View |
 |---|---|---|---|---|---|
-| Gain at 2.44 GHz, worst state, at 1.62 and 1.98 V at every corner | at least -5 dB | -4.89 dB | -0.80 dB | ff_hot at 1.62 V | extracted |
-| Phase error 20 ns after a change of state that follows a wake-up | at most 1 deg | 0.007 deg | 0.16 deg | ss_hot | extracted |
-| Model's own step error over the band, the systematic part | at most 0.5 deg | 0.095 deg | 0.25 deg | ff_hot | model |
+| Gain at 2.44 GHz, worst state, at 1.62 and 1.98 V at every corner | at least -3.5 dB | -3.31 dB | +0.66 dB | ff_hot at 1.62 V | extracted |
+| Gain at 2.44 GHz, worst state, ff_hot at 1.62 V, 30 mismatch samples | at least -3.9 dB | -3.61 dB | -2.99 dB | sample 24 | extracted |
+| Power at tt, reference included, 30 mismatch samples | at most 12 mW | 10.57 mW | 11.72 mW | sample 17 | extracted |
+| Sidebands at carrier +-10 MHz, ss_hot, 10 mismatch samples | at most -40 dBc | -50.1 dBc | -44.2 dBc | sample 2 | extracted |
+| Phase error 20 ns after a change of state that follows a wake-up | at most 1 deg | 0.0067 deg | 0.075 deg | ss_hot | extracted |
+| Model's own step error over the band, the systematic part | at most 0.5 deg | 0.090 deg | 0.23 deg | ff_hot | model |
 | Transistor decoder against the RTL, every input code, mismatches | 0 | 0 | 0 | every corner | decoder schematic |
 
 ### 5.3 Figures at each corner
 
 The figures of the CI run at each corner are given in the following table. Gain is the transient figure at 200 mVpp, and the small-signal gain of the ac bench at 2.44 GHz is beside it. The step error is the worst of the 30 samples.
 
-| Corner | Step error, deg | Gain, dB | Small-signal gain, dB | Gain spread, dB | Wake-up, ns | Sidebands, dBc | Standby, uA | State change, deg |
+| Corner | Step error, deg | Gain, dB | Small-signal gain, dB | Gain spread, dB | Wake-up after a long power-down, ns | Sidebands, dBc | Standby, uA | State change, deg |
 |---|---|---|---|---|---|---|---|---|
-| tt | 0.47 | -2.23 | -1.91 | 0.037 | 61 | -54.1 | 0.0004 | 0.017 |
-| ss_cold | 0.31 | -1.87 | -1.50 | 0.012 | 78 | -49.4 | 0.0001 | 0.073 |
-| ss_hot | 0.29 | -3.93 | -3.60 | 0.024 | 83 | -45.1 | 0.0016 | 0.16 |
-| ff_hot | 0.60 | -3.39 | -3.11 | 0.050 | 46 | -52.1 | 0.028 | 0.007 |
+| tt | 0.61 | -0.82 | -0.47 | 0.034 | 11.1 | -55.0 | 0.0017 | 0.010 |
+| ss_cold | 0.42 | -0.14 | +0.28 | 0.012 | 22.6 | -51.4 | 0.0002 | 0.040 |
+| ss_hot | 0.38 | -2.68 | -2.33 | 0.024 | 21.4 | -47.9 | 0.0065 | 0.075 |
+| ff_hot | 0.78 | -2.72 | -2.45 | 0.044 | 19.8 | -56.5 | 0.24 | 0.0067 |
 
 ### 5.4 Typical values
 
-The figures in the following table are not rows of the specification. They are taken at tt with the extracted core, from make targets outside CI, on commit e4f842e. The circuit of that commit differs from the final one only in the form of spice/ps_decode.spice, which now instantiates one gate subcircuit a drive. The select and standby benches printed the same figures, to the last digit, before and after that change.
+The figures in the following table are not rows of the specification. The first two are taken at tt with the extracted core, from make targets outside CI, on commit e4f842e. The circuit of that commit had standard-threshold pairs, a 560 ohm output load and the bias before the enable kick, and the compression point and noise figure have not been measured on the shipped circuit.
 
 | Parameter | Typical | Condition | Run |
 |---|---|---|---|
 | Input 1 dB compression point | -14.0 dBm (357 mVpp EMF) | power available from the 100 ohm source, worst state | `make p1db` |
 | Noise figure | 15.4 dB | .noise at 2.44 GHz, worst state, an estimate | `make noise` |
-| Supply current | 6.6 mA | tt, EN high | from the power row |
+| Supply current | 6.2 mA | tt, EN high, reference included | power row of the CI run, 11.19 mW at 1.8 V |
 
 The compression point is the level at which the gain lies 1 dB below its value at -37 dBm, found in 2 dB steps of a transient at each level. The specification's 200 mVpp input is -19.0 dBm, 5 dB below it. The noise figure is 10 log10 of the total output noise over the part due to the two 50 ohm source resistors, from a small-signal .noise analysis at the operating point. It is an estimate: the source resistors sit at 27 C rather than 290 K, and the total includes the 1 kohm load resistors. The output pair's channel noise gives 45 % of the output noise and the filter's poly resistors 31 %.
 
 ## 6 Typical curves
 
-The pictures below are made by doc/plots.py from `signoff sim` runs of the ac, wake and ripple benches (`make plots`, on commit e4f842e), and each names its runs in a caption line.
+The pictures below are made by doc/plots.py from `signoff sim` runs of the ac, wake and ripple benches (`make plots`, on commit e4f842e, whose circuit section 5.4 describes), and each names its runs in a caption line. They have not been redrawn on the shipped circuit.
 
 The phase of each state against the source EMF across the band is shown below at tt and the two extreme corners.
 
@@ -147,35 +150,35 @@ It has no bias and no large-signal behaviour, so it gives gain and phase of each
 
 ### 7.2 Parameters
 
-The model bench (benches/model.py, the model row's command) fits every parameter at the corner of its run. It simulates three blocks on their own through the header and netlist that signoff gives it: ps_bias with ps_driver, the extracted ps_core with the route capacitors of the top level on its ports, and ps_bias with ps_output. In each block every differential node pair is held by a source and driven in turn from 2.3 to 2.6 GHz, and the element values are the least-squares fit of the model's admittance stamps to the measured admittance matrix. The fit leaves at most 0.16 % of the admittance unexplained at any corner. The bench then runs the model and the whole transistor circuit in the four states and compares them.
+The model bench (benches/model.py, the model row's command) fits every parameter at the corner of its run. It simulates three blocks on their own through the header and netlist that signoff gives it: ps_bias with ps_driver, the extracted ps_core with the route capacitors of the top level on its ports, and ps_bias with ps_output. In each block every differential node pair is held by a source and driven in turn from 2.3 to 2.6 GHz, and the element values are the least-squares fit of the model's admittance stamps to the measured admittance matrix. The fit leaves at most 0.15 % of the admittance unexplained at any corner. The bench then runs the model and the whole transistor circuit in the four states and compares them.
 
-The main parameters at each corner of the CI run are given in the following table.
+The main parameters at each corner of the CI run are given in the following table. The model's defaults are the fit at tt.
 
 | Parameter | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|
-| gm1, mS | 19.9 | 20.3 | 17.9 | 18.9 |
-| Driver drain resistance r_d1, ohm | 324 | 353 | 374 | 299 |
+| gm1, mS | 22.6 | 23.1 | 19.4 | 20.6 |
+| Driver drain resistance r_d1, ohm | 288 | 319 | 339 | 255 |
 | Filter resistors r_1, r_2, r_3, ohm | 498 | 557 | 579 | 441 |
 | Filter capacitors c_1, c_2, c_3, fF | 185, 130, 94 | 212, 150, 109 | 212, 150, 109 | 160, 112, 81 |
 | Filter output to ground c_o, fF | 67.2 | 69.8 | 71.1 | 65.0 |
 | Switch on resistance r_on, ohm | 64 | 73 | 93 | 63 |
 | MP to ground c_m, fF | 69.3 | 71.5 | 72.9 | 67.6 |
 | Replica node to ground c_r, fF | 68.3 | 70.5 | 71.9 | 66.6 |
-| gm3, mS | 16.4 | 16.2 | 14.3 | 15.9 |
-| Output drain resistance r_d3, ohm | 359 | 383 | 383 | 323 |
+| gm3, mS | 18.4 | 18.4 | 15.7 | 17.2 |
+| Output drain resistance r_d3, ohm | 311 | 342 | 356 | 275 |
 
 ### 7.3 Agreement
 
-The model's agreement with the extracted transistors and its own figures are given in the following table. The first two columns are the model row at 2.44 GHz from the CI run, the next two come from `make model-band` on commit 3d990d9, which compares the two at every 10 MHz of the band, and the last three are the model's own figures over the band from the CI run.
+The model's agreement with the extracted transistors and its own figures are given in the following table, from the CI run. The first two columns are the model row at 2.44 GHz, and the last three are the model's own figures over the band.
 
-| Corner | Phase error at 2.44 GHz, deg | Gain error at 2.44 GHz, dB | Phase error over the band, deg | Gain error over the band, dB | Model step error, deg | Model gain, lowest, dB | Model gain spread, dB |
-|---|---|---|---|---|---|---|---|
-| tt | 0.20 | 0.042 | 0.21 | 0.044 | 0.12 | -2.60 | 0.047 |
-| ss_cold | 0.19 | 0.043 | 0.20 | 0.046 | 0.095 | -2.22 | 0.021 |
-| ss_hot | 0.20 | 0.042 | 0.21 | 0.045 | 0.11 | -4.34 | 0.033 |
-| ff_hot | 0.22 | 0.045 | 0.22 | 0.047 | 0.25 | -3.80 | 0.061 |
+| Corner | Phase error at 2.44 GHz, deg | Gain error at 2.44 GHz, dB | Model step error, deg | Model gain, lowest, dB | Model gain spread, dB |
+|---|---|---|---|---|---|
+| tt | 0.18 | 0.041 | 0.12 | -1.11 | 0.0445 |
+| ss_cold | 0.18 | 0.040 | 0.090 | -0.40 | 0.021 |
+| ss_hot | 0.18 | 0.042 | 0.11 | -3.04 | 0.033 |
+| ff_hot | 0.19 | 0.045 | 0.23 | -3.09 | 0.056 |
 
-The model holds no mismatch and no layout asymmetry, so its step error is the systematic part alone. The ac bench of the transistors without mismatch reads 0.30, 0.13, 0.10 and 0.47 deg at the four corners, and the difference is the extracted core's asymmetry, which the symmetric model averages. The lowest model gain falls at 2.6 GHz, while the gain rows are taken at 2.44 GHz.
+The model holds no mismatch and no layout asymmetry, so its step error is the systematic part alone. The ac bench of the transistors without mismatch reads 0.30, 0.13, 0.10 and 0.43 deg at the four corners, and the difference is the extracted core's asymmetry, which the symmetric model averages. The lowest model gain falls at 2.6 GHz, while the gain rows are taken at 2.44 GHz.
 
 ## 8 Layout
 
@@ -212,9 +215,9 @@ The ports leave the cell as listed in the following table.
 |---|---|---|
 | ac | AC sweep of the four states, 30 mismatch samples a corner | phase step error, gain spread |
 | select | 240 ns transient through the four states | gain, gain at both supply ends, power, function |
-| wake | 400 ns transient, EN rising at 20 ns | wake-up |
+| wake | 400 ns transient, EN low from the operating point and rising at 20 ns | wake-up |
 | change | 650 ns transient, wake-up then changes of state | state change |
-| ripple | 1.1 us transient with ripple on VDD | sidebands |
+| ripple | 700 ns transient with ripple on VDD | sidebands |
 | standby | 1 us transient, EN low | standby current |
 | model | block fits, model and whole circuit in AC | model agreement, model step error |
 | logic | Icarus truth-table bench and reset test | logic bench |
@@ -228,8 +231,8 @@ Each planted fault is a patch that signoff applies to a copy of the project, and
 
 | Fault | Slip | Caught by |
 |---|---|---|
-| fault_circuit_phase | the state 11 gate of the transistor decoder takes the inverted SEL0 | phase step error, 38 to 111 deg |
-| fault_circuit_model | the four replica MIMs drawn at 65 um a side instead of 6.5 um | model step error, 0.53 to 1.36 deg against 0.5 |
+| fault_circuit_phase | the state 11 gate of the transistor decoder takes the inverted SEL0 | phase step error, 41 to 270 deg |
+| fault_circuit_model | the four replica MIMs drawn at 65 um a side instead of 6.5 um | model step error, 0.55 to 1.31 deg against 0.5 |
 | fault_logic | the Q replica drive of the RTL takes SEL0 | logic bench, 8 failures |
 | layout_top_plate_phase (signoff/ps_core.toml) | every filter capacitor's top plate dropped onto the next phase's track | LVS |
 
@@ -252,7 +255,7 @@ The slow files are taken at both temperature ends, because at 1.60 V the cells r
 
 ### 9.4 Crossings
 
-The shortest bench of each block was run once, outside CI, at six crossings of process, passives, temperature and supply that the locked corners leave out (`make crossings`). Every row holds there, and the worst gain is -4.90 dB at ff with high passives, 85 C and 1.62 V (Crossing runs of the phase shifter, section 2).
+`make crossings` runs the shortest bench of each block, outside CI, at six crossings of process, passives, temperature and supply that the locked corners leave out. It has not been run on the shipped circuit, so this datasheet gives no figure at the crossings.
 
 ## 10 Known limits
 
@@ -260,11 +263,11 @@ The limits in the following table stand in signoff/pending or in the design revi
 
 | Limit | Figure | Note |
 |---|---|---|
-| Small-signal gain budget of the architecture, 0 dB at tt and -2.5 dB elsewhere | -1.91 dB at tt, -3.60 dB at ss_hot (CI run) | the gain rows hold; the attempts are in the gain note |
-| Sideband budget of the architecture, -50 dBc | -45.1 dBc at ss_hot (CI run) | the VB3 branch's PMOS cascode leaves saturation at ss_hot; three attempts in the ripple note |
+| Small-signal gain budget of the architecture, 0 dB at tt and -2.5 dB elsewhere | -0.47 dB at tt; +0.28, -2.33 and -2.45 dB at ss_cold, ss_hot and ff_hot (CI run, each at its corner's supply) | the gain rows hold; the attempts are in the gain note |
+| Sideband budget of the architecture, -50 dBc | -47.9 dBc at ss_hot (CI run) | the attempts are in the ripple note |
 | res_high_po widths | 1, 2 and 4 um | not among the kit's characterised widths (design review H8) |
-| Gain with mismatch at the worst crossing | -5.82 to -4.62 dB over 30 samples | the -5 dB target holds only at nominal; measured before the knee fix of the bias (design review H1) |
-| Power margin | 11.81 mW against 12 mW | design review J4 |
-| Tail current mismatch | 3.8 % sigma (driver), 4.5 % (output) | no row judges it (design review H2) |
+| Gain with mismatch at the crossings | not measured on the shipped circuit | `make crossings` with its 30 samples has not been run (design review W11) |
+| Power margin | 11.19 mW nominal, 11.72 mW at the worst of 30 samples, against 12 mW (CI run) | design review J4 |
+| Tail current mismatch | not measured on the shipped circuit | no row judges it alone; the gain and power rows with samples take it in (design review H2) |
 
 The model covers the small-signal response alone. The noise figure is an estimate from .noise, because ngspice has no periodic noise analysis and its devices are silent in transient.
