@@ -69,27 +69,30 @@ Two commands do all the set-up and the work on a fresh machine:
 
 `make p1db` and `make noise` run the benches of the typical values in the datasheet (`CORNER=ss_hot` moves them), `make model-band` compares the model with the circuit at every point of the band at the four corners, and `make plots` redraws every picture (`PLOT_JOBS=1` for one simulation at a time). `make flow` runs the decoder through the OpenROAD flow alone.
 
-The whole of `.ci/run` took 821 s on 8 cores in a clean clone of commit 595af71, with 83.1 CPU-minutes of user and 1.6 of system time (`time bash .ci/run`), under the 120 CPU-minutes that a 2-core machine can finish inside CI's limit. Other work ran on the machine at the same time. One bench at tt through `signoff sim` took the following times on the same machine. They were taken on the first build, and the later benches on the commits that added them.
+The whole of `.ci/run` took 910 s on 8 cores in a clean clone of commit 58e77d2, with 92.5 CPU-minutes of user and 1.8 of system time (`time bash .ci/run`), and nothing else ran on the machine. Its sign-off of signoff/phase_shifter.toml counted 2,536,526 ngspice time points (the sum of "No. of Data Rows" over the logs of build/signoff/phase_shifter), against the 0.6 million of the architecture's sign-off cost budget (Architecture of the 2-bit quadrature-select phase shifter, section 12.7), which is not met yet; signoff/ps_core.toml counted 375.
 
-| Bench | Analysis | Time at tt, s |
-|---|---|---|
-| ac | AC sweep of four states, 30 mismatch samples and the nominal run on 8 cores | 5 |
-| select | 240 ns transient | 17 |
-| wake | 400 ns transient | 27 |
-| change | 650 ns transient | 43 |
-| ripple | 620 ns transient, measured before the windows moved to 50 ns after each edge (700 ns now) | 77 at ss_hot |
-| power | 6.15 ns transient | 4 |
-| select, 30 samples at ff_hot and 1.62 V (gain_mismatch) | 30 transients of 240 ns on 2 cores | 1024 CPU-s |
-| power, 30 samples at tt (power_mismatch) | 30 transients of 6.15 ns on 2 cores | 42 CPU-s |
-| ripple, 10 samples at ss_hot (ripple_mismatch) | 10 transients of 620 ns on 3 cores, measured before the 700 ns bench | 879 CPU-s |
-| standby | 1 us transient | 22 |
-| bias | operating point | 1 |
-| model | three block fits, the model and the whole circuit in AC | 7 |
-| logic | Icarus, truth table and reset test of the decoder RTL | 1 |
-| decoder | 40 ns transient of the transistor decoder, and the RTL in Icarus | 3 |
-| flow | the decoder through the stock OpenROAD flow on 2 cores | 61 to 73 |
-| core (signoff/ps_core.toml) | AC sweep of four states on the extracted core | 2 |
-| p1db (curves/phase_shifter.toml) | 64 transients of 40 ns | 380 |
-| noise (curves/phase_shifter.toml) | .noise of four states at one frequency | 5 |
+One bench at tt through `signoff sim signoff/phase_shifter.toml BENCH --corner tt` took the following time points and CPU time (user plus system, ngspice included, from `/usr/bin/time`), run one after the other on the same idle machine in the same clone of 58e77d2. The nominal lines were run with `--samples 0 -j 1`, so select still makes its two supply-end runs; the lines with samples were run as the command stands, with the mismatch rows' samples moved to tt.
+
+| Bench | Analysis | Runs | Time points | CPU time at tt, s |
+|---|---|---|---|---|
+| ac | AC sweep of four states | 1 | 127 | 5.6 |
+| select | 240 ns transient at 1.8, 1.62 and 1.98 V | 3 | 72,081 | 144 |
+| power | 6.15 ns transient | 1 | 624 | 4.2 |
+| wake | 400 ns transient | 1 | 40,015 | 69 |
+| change | 650 ns transient | 1 | 65,039 | 137 |
+| ripple | 700 ns transient | 1 | 70,027 | 138 |
+| standby | 1 us transient | 1 | 14,655 | 46 |
+| bias | operating point | 1 | 1 | 3.2 |
+| model | three block fits, the model and the whole circuit in AC | 1 | 284 | 9.5 |
+| logic | Icarus, truth table and reset test of the decoder RTL | 1 | 0 | 1.5 |
+| decoder | 40 ns transient of the transistor decoder, and the RTL in Icarus | 1 | 4,050 | 3.0 |
+| flow | the decoder through the stock OpenROAD flow | 1 | 0 | 83 |
+| core (signoff/ps_core.toml) | AC sweep of four states on the extracted core | 1 | 125 | 5.8 |
+| ac with samples | the nominal run and 30 mismatch samples | 31 | 3,937 | 92 |
+| select with samples | the above and 30 mismatch samples at 1.62 V (gain_mismatch) | 33 | 792,891 | 1429 |
+| power with samples | 30 mismatch samples (power_mismatch); no row takes the nominal run | 30 | 18,720 | 62 |
+| ripple with samples | the nominal run and 10 mismatch samples (ripple_mismatch) | 11 | 770,297 | 1441 |
+
+`signoff sim ... standby --corner tt` ends with exit status 1 on this commit: at tt alone the standby figure, 0.0017 uA, is so far below its limit that signoff takes it for a figure printed without its unit's prefix. The sign-off run, whose worst standby figure is 0.24 uA at ff_hot, judges the row and passes. Outside CI, `make p1db` (64 transients of 40 ns) took 380 s and `make noise` (.noise of four states at one frequency) 5 s of wall time at tt on commit e4f842e; their time points were not counted.
 
 `make plots` took 415 s with two simulations at a time.
